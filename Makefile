@@ -2,15 +2,18 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 CELLS := ldo_bias ldo_ota ldo_driver ldo_pass ldo_divider ldo_limiter ldo_levelshift ldo_dvdd_detect ldo_testmux
-NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/ldo_core.spice
+CORE := ldo_ota ldo_driver ldo_pass ldo_limiter
 GENERATED := ldo_bias ldo_limiter
 
-.PHONY: all netlist test unit schematics-check signoff system limit-mismatch clean
+LAYOUTS := ldo_pass ldo_driver ldo_ota ldo_limiter
 
-all: netlist
+.PHONY: all netlist layout test unit schematics-check signoff system limit-mismatch clean
+
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -19,6 +22,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $(CURDIR)/$< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
+# one Magic run per drawn cell, in build/layout, where the script writes CELL.mag and CELL.gds
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# the loop core's schematic: its own level and the four leaves it places, in one file for LVS and simulation
+build/netlist/ldo_core.spice: spice/ldo_core.spice $(patsubst %,build/netlist/%.spice,$(CORE))
+	cat $^ > $@
 
 # the scripted schematics must equal what their scripts write now
 schematics-check:
@@ -48,11 +63,11 @@ test: netlist unit schematics-check
 system: netlist
 	signoff sim signoff/ldo.toml system --corner tt
 
-# 30-sample fixed-seed mismatch run of the limit bench at the three corners, recorded in doc/
+# 30-sample fixed-seed mismatch run of the limit bench at 3.3 V input at the five corners, recorded in doc/
 limit-mismatch: netlist
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/ldo.toml limit --corner $$corner --samples 30 --out build/limit_mismatch_$$corner | tee build/limit_mismatch_$$corner.txt || exit 1; \
+	  signoff sim signoff/ldo.toml limit --corner $$corner --samples 30 --at vdd=3.3 --out build/limit_mismatch_$$corner | tee build/limit_mismatch_$$corner.txt || exit 1; \
 	done
 
 clean:

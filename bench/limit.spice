@@ -9,8 +9,8 @@ Vdvdd dvdd 0 {dvdd}
 xmodes en_fb en_pg en_sense pass_off board_modes_off
 xb supply vout dvdd en_fb en_pg en_sense pass_off atest ldo_on_board
 
-* output forced by a stiff source: 1.4 V, then 0 V from 3 ms
-Vforce force 0 pwl(0 1.4 3m 1.4 3.01m 0)
+* output forced by a stiff source once the input is up: 1.4 V from 0.2 ms, then 0 V from 3 ms
+Vforce force 0 pwl(0 0 150u 0 200u 1.4 3m 1.4 3.01m 0)
 Rforce force vout 0.1
 
 .control

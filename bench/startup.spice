@@ -29,7 +29,8 @@ let band_r = abs(v(vout)/final_r - 1)
 meas tran last_r when band_r=0.02 cross=last
 let late = (last_r - 1m)*1e6
 let settle_us = (late + abs(late))/2
-print settle_us
+let final_v = final_r
+print settle_us final_v
 
 * 1 ms ramp into a 20 mA sink
 alterparam rload=1e9

@@ -3,14 +3,9 @@
 * bias
 xbias VIN VSS PB NB ldo_bias
 
-* loop
-xota VIN VSS VREF FB GATE NB ldo_ota
-xdrv VIN VSS GATE PG DSRC PB NB POFF_H SENSE_H ldo_driver
-xpass VIN PG VOUT ldo_pass
+* loop core: amplifier, driver, pass array and the foldback limiter on the driver source
+xloop VIN VSS VREF FB VOUT PB NB POFF_H SENSE_H PG DSRC ldo_core
 xdiv VSENSE FB VSS ldo_divider
-
-* foldback limiter on the driver source
-xlim VIN VSS VOUT VREF DSRC PB NB POFF_H SENSE_H ldo_limiter
 
 * mode enables, cleared while DVDD is absent
 xdet VIN VSS DVDD PB CLR_H ldo_dvdd_detect

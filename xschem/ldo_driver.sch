@@ -23,11 +23,11 @@ C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=SRCMID}
 C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=GATE}
 C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=VIN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -150 0 0 {name=R1 L=1790 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -150 0 0 {name=R1 L=1400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -180 0 0 {name=l9 lab=GATE}
 C {lab_pin.sym} 0 -120 0 0 {name=l10 lab=DG}
 C {lab_pin.sym} -20 -150 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -150 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -150 0 0 {name=C1 model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -180 0 0 {name=l12 lab=GATE}
 C {lab_pin.sym} 100 -120 0 0 {name=l13 lab=DG}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M3 W=20 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l18 lab=SNKMID}
 C {lab_pin.sym} -20 100 0 0 {name=l19 lab=NB}
 C {lab_pin.sym} 20 130 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=M5 W=30 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=M5 W=60 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l22 lab=PG}
 C {lab_pin.sym} 280 -100 0 0 {name=l23 lab=DG}
 C {lab_pin.sym} 320 -70 0 0 {name=l24 lab=DS}
@@ -92,11 +92,24 @@ C {lab_pin.sym} 820 -30 0 0 {name=l59 lab=DG}
 C {lab_pin.sym} 780 0 0 0 {name=l60 lab=OFF}
 C {lab_pin.sym} 820 30 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l62 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=M14 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l63 lab=GATE}
+C {lab_pin.sym} 280 200 0 0 {name=l64 lab=DSRC}
+C {lab_pin.sym} 320 230 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 320 200 0 1 {name=l66 lab=VSS}
+C {capa.sym} 500 -150 0 0 {name=C3 m=1 value=60f}
+C {lab_pin.sym} 500 -180 0 0 {name=l67 lab=GATE}
+C {lab_pin.sym} 500 -120 0 0 {name=l68 lab=VSS}
+C {capa.sym} 200 -30 0 0 {name=C4 m=1 value=30f}
+C {lab_pin.sym} 200 -60 0 0 {name=l69 lab=DG}
+C {lab_pin.sym} 200 0 0 0 {name=l70 lab=VSS}
 T {level shift: two bias units in series above and below, 0.25 uA} -60 -520 0 0 0.25 0.25 {}
 T {source and sink are built alike, so the amplifier carries no DC current} -60 -495 0 0 0.25 0.25 {}
 T {R_ls 1.8 Mohm, about 0.45 V at tt and PTAT, so OUT stays clear of the tail floor at ff_hot} -60 -220 0 0 0.25 0.25 {}
-T {C_ls bypasses R_ls above a few kHz, so the shift adds no pole} 140 -150 0 0 0.25 0.25 {}
-T {driver: 83 uA at 20 mA load with N = 240} 260 -180 0 0 0.25 0.25 {}
+T {C_ls 4.6 pF puts the R_ls pole and zero near 19 kHz, a decade under the 20 mA crossover} 140 -150 0 0 0.25 0.25 {}
+T {driver 90/1: 83 uA at 20 mA load with N = 240, wide so PG reaches 0.8 V at dropout, ss_hot} 260 -180 0 0 0.25 0.25 {}
 T {R_s 2 kohm holds N gm near 50 mS at 20 mA} 360 40 0 0 0.25 0.25 {}
 T {estimated wire load, DSRC to limiter and mux} 400 100 0 0 0.25 0.25 {}
+T {M14 sinks GATE once DSRC rises under the limit, so the amplifier does not wind up} 260 280 0 0 0.25 0.25 {}
+T {estimated wire loads on GATE and DG} 140 40 0 0 0.25 0.25 {}
 T {pass off in PASS_OFF and LSENSE: PG to VIN, driver gate to VSS} 580 -90 0 0 0.25 0.25 {}

@@ -20,12 +20,12 @@ C {lab_pin.sym} 220 -230 0 0 {name=l5 lab=VIN}
 C {lab_pin.sym} 180 -200 0 0 {name=l6 lab=MIR}
 C {lab_pin.sym} 220 -170 0 0 {name=l7 lab=OUT}
 C {lab_pin.sym} 220 -200 0 0 {name=l8 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=80 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=120 L=6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=MIR}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M2 W=80 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M2 W=120 L=6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 220 30 0 0 {name=l15 lab=TAIL}
@@ -35,11 +35,11 @@ C {lab_pin.sym} 120 170 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 80 200 0 0 {name=l18 lab=NB}
 C {lab_pin.sym} 120 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 120 200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 -100 0 0 {name=R1 L=1490 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 -100 0 0 {name=R1 L=1190 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -130 0 0 {name=l21 lab=OUT}
 C {lab_pin.sym} 500 -70 0 0 {name=l22 lab=ZERO}
 C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=132 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=165 spiceprefix=X}
 C {lab_pin.sym} 500 70 0 0 {name=l24 lab=ZERO}
 C {lab_pin.sym} 500 130 0 0 {name=l25 lab=VSS}
 T {load: long and narrow, strong inversion, so it adds little offset} -60 -300 0 0 0.25 0.25 {}

@@ -17,10 +17,10 @@ Xbias vin 0 pb nb ldo_bias
 Vlimiter vin vin_limiter 0
 Xlimiter vin_limiter 0 vout vref dsrc pb nb poff_h sense_h ldo_limiter
 
-* driver copy into DSRC through the degeneration resistor
+* driver copy into DSRC through the degeneration resistor, sized as in ldo_driver
 Rgate vin gate 10k
-XMdriver vin gate source 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
-Rdegen source dsrc_meter 3.5k
+XMdriver vin gate source 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=1 nf=4 ad=8.7 as=11.6 pd=64.64 ps=87.32 mult=1 m=1
+XRdegen dsrc_meter source 0 sky130_fd_pr__res_high_po_1p41 L=7.5 mult=1 m=1
 Vdsrc dsrc_meter dsrc 0
 
 * output: 70 ms shorted (blanking and its repeats), limit, release, normal, then 0.3 V for the sense mode

@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schgen import Sheet, write_symbol
 
-P = dict(unit_mult=130, ref_w=1.5, ref_l=8.0, rseg=8, rref_l=4820.0, cc_w=22, cc_l=22,
+P = dict(unit_mult=130, pair_mult=100, ref_w=1.5, ref_l=8.0, rseg=8, rref_l=4820.0, cc_w=22, cc_l=22,
          ct_w=48, ct_l=48, rel_w=16, rel_nf=2, rearm_l=20.0, cr_w=100, cr_l=100)
 for arg in sys.argv[1:]:
     k, v = arg.split('=')
@@ -73,7 +73,8 @@ x, y = 1300, -700
 s.text('sink bank', x, y - 100, 0.4)
 for i in range(6):
     drain = 'DSRC' if i < 2 else 'BANK_SWITCHED'
-    s.mos('n', 'MB%d' % (i + 1), x + 160 * i, y, drain, 'BANK_GATE', 'VSS', 'VSS', P['ref_w'], P['ref_l'], mult=P['unit_mult'])
+    mult = P['pair_mult'] if i < 2 else P['unit_mult']
+    s.mos('n', 'MB%d' % (i + 1), x + 160 * i, y, drain, 'BANK_GATE', 'VSS', 'VSS', P['ref_w'], P['ref_l'], mult=mult)
 s.mos('n', 'MREL', x + 1000, y, 'DSRC', 'RELEASE_H', 'VSS', 'VSS', P['rel_w'], 0.5, nf=P['rel_nf'])
 s.mos('n', 'MS1', x, y + 200, 'DSRC', 'ENABLE_H', 'BANK_SWITCHED', 'VSS', 20, 0.5, nf=2)
 s.text('six equal units, 32.6 uA each at tt, saturated from DSRC = 0.3 V', x, y + 330)
@@ -109,9 +110,9 @@ starved('I2', 'HEADROOM_SENSE', 'RELEASE_PRE', x + 160, y)
 starved('I3', 'VIN_SENSE', 'VIN_LOW_H', x + 320, y)
 starved('I4', 'VREF_SENSE', 'VREF_OK_H', x + 480, y)
 starved('I5', 'TIMER', 'COUNTING_H', x + 640, y, nmos_w=2, pmos_l=20)
-starved('I6', 'REARM', 'REARM_H', x + 800, y, nmos_w=1, nmos_l=20)
+starved('I6', 'REARM', 'REARM_B', x + 800, y, nmos_w=2, pmos_l=20)
 s.text('PB and NB cap each one at a few tens of nA while its input sits mid-rail', x, y + 530)
-s.text('I5 has the weaker pull-up so it trips near VTN, I6 the weaker pull-down so it trips near VIN - |VTP|', x, y + 560)
+s.text('I5 and I6 have the weaker pull-up, so they trip near VTN', x, y + 560)
 
 # timer and selection
 x, y = 1300, 100
@@ -138,19 +139,18 @@ x, y = 1300, 1000
 s.text('repeat blanking while shorted', x, y - 100, 0.4)
 inv('G10', 'COUNTING_H', 'EXPIRED_H', x, y)
 nand('G11', ['SHORT_H', 'EXPIRED_H', 'MODE_B'], 'ARM_B', x + 160, y)
-inv('G12', 'ARM_B', 'ARM_H', x + 640, y)
-inv('G13', 'REARM_H', 'REARM_B', x + 800, y)
-s.mos('p', 'MW1', x + 1000, y, 'REARM', 'ARM_H', 'VIN', 'VIN', 1, 1)
-s.mos('n', 'MW2', x + 1000, y + 140, 'REARM', 'ARM_H', 'REARM_SINK', 'VSS', 1, 1)
-chain = ['REARM_SINK', 'REARM_1', 'REARM_2', 'REARM_3', 'VSS']
-for i in range(4):
-    s.mos('n', 'MW%d' % (i + 3), x + 1160 + 160 * i, y + 140, chain[i], 'NB', chain[i + 1], 'VSS', 1, P['rearm_l'])
-s.cap('CR', x + 1000, y + 400, 'REARM', 'VIN', P['cr_w'], P['cr_l'])
-s.mos('n', 'MW7', x + 1160, y + 400, 'REARM', 'REARM_H', 'REARM_LATCH', 'VSS', 1, 1)
-s.mos('n', 'MW8', x + 1320, y + 400, 'REARM_LATCH', 'ARM_H', 'VSS', 'VSS', 1, 1)
-s.text('MW3 to MW6 (about 0.6 nA) pull REARM down from VIN once blanking has ended', x, y + 520)
-s.text('and I6 restarts the timer 25 ms later at tt (10 to 58 ms over corners)', x, y + 550)
-s.text('MW7 and MW8 latch REARM low until the restart clears ARM_H, so CT empties fully', x, y + 580)
+s.mos('p', 'MW3', x + 640, y, 'REARM_1', 'PB', 'VIN', 'VIN', 1, P['rearm_l'])
+s.mos('p', 'MW4', x + 800, y, 'REARM_2', 'PB', 'REARM_1', 'VIN', 1, P['rearm_l'])
+s.mos('p', 'MW5', x + 960, y, 'REARM_SOURCE', 'PB', 'REARM_2', 'VIN', 1, P['rearm_l'])
+s.mos('p', 'MW1', x + 1120, y, 'REARM', 'ARM_B', 'REARM_SOURCE', 'VIN', 1, 0.5)
+s.mos('n', 'MW2', x + 1120, y + 140, 'REARM', 'ARM_B', 'REARM_SINK', 'VSS', 1, 0.5)
+s.mos('n', 'MW6', x + 1120, y + 280, 'REARM_SINK', 'NB', 'VSS', 'VSS', 20, 2, mult=4)
+s.cap('CR', x + 1280, y + 140, 'REARM', 'VSS', P['cr_w'], P['cr_l'])
+s.mos('p', 'MW7', x + 1440, y, 'REARM_LATCH', 'REARM_B', 'VIN', 'VIN', 1, 0.5)
+s.mos('p', 'MW8', x + 1440, y + 140, 'REARM', 'ARM_B', 'REARM_LATCH', 'VIN', 1, 0.5)
+s.text('MW3 to MW5 in series charge CR with a third of the timer current once blanking has ended', x, y + 520)
+s.text('and I6 trips near VTN as I5 does, so the period tracks the blanking time (about 13 times)', x, y + 550)
+s.text('MW7 and MW8 latch REARM high until the restart clears ARM_B, so CT empties fully', x, y + 580)
 
 s.write(out + '/ldo_limiter.sch')
 side = {'VIN': 'L', 'VSS': 'L', 'VOUT': 'L', 'VREF': 'L', 'DSRC': 'R', 'PB': 'L', 'NB': 'L', 'POFF_H': 'R', 'SENSE_H': 'R'}
