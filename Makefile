@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+# a Python with the klayout module, for the layout picture
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
@@ -9,11 +11,11 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/ldo_core.
 CORE := ldo_ota ldo_driver ldo_pass ldo_limiter
 GENERATED := ldo_bias ldo_limiter
 
-LAYOUTS := ldo_pass ldo_driver ldo_ota ldo_limiter
+LAYOUTS := ldo_pass ldo_driver ldo_ota ldo_limiter ldo_core
 
-.PHONY: all netlist layout test unit schematics-check signoff system limit-mismatch clean
+.PHONY: all netlist layout extract layout-png test unit schematics-check signoff system limit-mismatch clean
 
-all: netlist layout
+all: netlist layout extract
 
 netlist: $(NETLISTS)
 
@@ -25,11 +27,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
+extract: build/layout/ldo_core_merged.spice
+
 # one Magic run per drawn cell, in build/layout, where the script writes CELL.mag and CELL.gds
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }
+
+# the drawn core for simulation: Magic's flat extraction with equal parallel fingers merged, so a bench runs
+# about six times faster than on one device per finger; mult carries the merged count into the kit's mismatch
+build/layout/ldo_core_merged.spice: build/layout/ldo_core.gds layout/extract.tcl
+	cd $(@D) && CELL=ldo_core magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $(CURDIR)/layout/extract.tcl > ldo_core_extract.log 2>&1 < /dev/null || { tail -20 ldo_core_extract.log; exit 1; }
+	sed -i -E 's/ M=([0-9]+)$$/ mult=\1 m=\1/' $@
+	@grep -q '^.subckt ldo_core ' $@ || { echo "no ldo_core subcircuit in $@"; exit 1; }
+
+# the loop core places the four leaves as built
+build/layout/ldo_core.gds: $(patsubst %,build/layout/%.gds,$(CORE))
 
 # the loop core's schematic: its own level and the four leaves it places, in one file for LVS and simulation
 build/netlist/ldo_core.spice: spice/ldo_core.spice $(patsubst %,build/netlist/%.spice,$(CORE))
@@ -50,25 +64,34 @@ schematics-check:
 unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff: netlist
+signoff: netlist layout extract
+	signoff run signoff/ldo_core.toml
 	signoff run signoff/ldo.toml
 
-# the whole test: unit tests, scripted schematics, then sign-off; the open items are printed either way
-test: netlist unit schematics-check
-	@status=0; signoff run signoff/ldo.toml || status=$$?; \
+# the whole test: unit tests, scripted schematics, then sign-off of the drawn core and of the regulator;
+# the open items are printed either way
+test: netlist layout extract unit schematics-check
+	@status=0; signoff run signoff/ldo_core.toml || status=$$?; \
+	signoff run signoff/ldo.toml || status=$$?; \
 	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \
 	exit $$status
 
 # main job at the typical corner: the whole regulator through start-up, load and input steps
-system: netlist
+system: netlist extract
 	signoff sim signoff/ldo.toml system --corner tt
 
-# 30-sample fixed-seed mismatch run of the limit bench at 3.3 V input at the five corners, recorded in doc/
-limit-mismatch: netlist
+# 30-sample fixed-seed mismatch run of the limit bench at 3.3 V input at the five corners, on the extracted
+# core, written sample by sample into doc/limit_mismatch_samples.inc
+limit-mismatch: netlist extract
 	@mkdir -p build
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/ldo.toml limit --corner $$corner --samples 30 --at vdd=3.3 --out build/limit_mismatch_$$corner | tee build/limit_mismatch_$$corner.txt || exit 1; \
 	done
+	python3 doc/gen/limit_mismatch_record.py build doc/limit_mismatch_samples.inc
+
+# the picture of the drawn core in doc/, from its GDS
+layout-png: build/layout/ldo_core.gds
+	$(PYTHON_EXE) doc/gen/layout_png.py $< doc/ldo_core_layout.png
 
 clean:
 	rm -rf build

@@ -6,7 +6,10 @@ requirements and the plan. Findings DR1 to DR9 come from that review, and
 findings R1 to R5 from a second reading of the plan and the requirements.
 Each row gives the failing case, its severity, the fix now in the design, the
 row or run that covers it and its status. Rows are named as in
-``signoff/ldo.toml``; figures are from the schematic.
+``signoff/ldo.toml``. Figures of DR1 to R5 are from the schematic at three
+corners, as first found and fixed; findings C1 to C9 come from a review of
+the first whole circuit at five corners, and their figures are from the
+extracted core in the run named under that table.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +119,100 @@ row or run that covers it and its status. Rows are named as in
      - The loop core is never assembled, so its wiring and metal drop escape
        LVS and extraction.
      - medium
-     - A parent cell placing and wiring the four core leaves, with VIN and
-       VOUT metal drop in the dropout budget.
-     - Not built yet; listed in the open items.
+     - ``ldo_core`` places and wires the four drawn leaves; the VIN and VOUT
+       buses add about 1.4 mV at 20 mA (Drawn loop core, section Metal drop).
+     - ``signoff/ldo_core.toml``: DRC, LVS and extraction of the five cells,
+       row ``core_pass_current``; every bench of ``signoff/ldo.toml`` runs on
+       the extracted core. Met.
+
+Review of the first whole circuit
+---------------------------------
+
+Findings C1 to C9 come from a review of the whole circuit on the schematic
+at five corners. Figures in the last column are from the extracted loop
+core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
+(the run named in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C1
+     - Dropout 348 mV at ss, 105 C, 2.3 V, resistors high, although the pass
+       array carries 40 mA with its gate at 0.6 V there.
+     - high
+     - Driver 60/1 (was 30/1) and R_ls 1.4 Mohm, so the shift is 0.26 V at
+       ss_cold and 0.45 V at ss_hot; the 20 mA margin kept by R_z 1.2 Mohm
+       with C_c 300 pF.
+     - ``dropout`` at the new corner ss_hot: 236 mV, met.
+       ``core_pass_current`` holds the drawn pass with its metal.
+   * - C2
+     - The stability bench stopped with "timestep too small" at ff, -40 C,
+       3.6 V.
+     - high
+     - Power-up transient for the operating point with 5 us steps (was
+       20 us); every case runs.
+     - ``phase_margin`` at ff_cold: 46.0 degrees, the least of the five
+       corners, met; ``fb_mode_phase_margin`` 47.5 and
+       ``pg_mode_phase_margin`` 46.0 degrees there, met.
+   * - C3
+     - Short-circuit ratio 0.491 at ff_cold with no mismatch.
+     - medium
+     - Short-circuit pair of 100 fingers each (200 of 720), so the nominal
+       ratio is near 0.4.
+     - ``short_circuit_ratio`` 0.427 at ff_cold, met;
+       ``limiter_unit_ratio`` 0.278 at tt; the limit mismatch record.
+   * - C4
+     - The limit mismatch record sampled at the corner's own supply, not at
+       3.3 V.
+     - high
+     - ``make limit-mismatch`` samples at 3.3 V input at all five corners
+       and writes every sample into the record.
+     - The limit mismatch record (150 samples), see its own status.
+   * - C5
+     - The amplifier winds up while the limit holds, so the output peaks
+       4 % high when a short or overload is removed.
+     - high
+     - Clamp NMOS (2/1) from the amplifier output to VSS, gate on DSRC.
+     - ``short_removed_peak``, ``short_removed_settling``,
+       ``overload_removed_peak``, ``overload_removed_settling``: missed
+       (3.7 %, 3.5 %, 4.1 % and 3.9 % at ff_hot), three attempts recorded in
+       the design failure notes, listed in the open items.
+   * - C6
+     - No wire load on the amplifier output, and the level-shift bypass
+       pole and zero at the 20 mA crossover.
+     - high
+     - C_ls 4.6 pF, so its pair sits near 25 kHz, a decade below the
+       crossover; estimated wire loads until the core was drawn, now the
+       extraction.
+     - ``phase_margin`` on the extracted core at all five corners, least
+       46.0 degrees (ff_cold), met.
+   * - C7
+     - The limiter's reference loop had no row and its block bench an old
+       driver.
+     - medium
+     - The block bench drives DSRC with today's driver (60/1, 7.5 um of
+       res_high_po_1p41).
+     - ``limiter_reference_step`` (overshoot after a 50 mV step on VREF) at
+       all five corners: 0 %, met.
+   * - C8
+     - The short-release row passed by waiting up to 58 ms for the repeat
+       blanking.
+     - medium
+     - Repeat timer from the bias (a PMOS stack on PB charging a MIM), so
+       the period follows the bias ratio; the bench prints the recovery
+       time.
+     - ``short_release_time``: at most 4.3 ms (ss_cold), met;
+       ``short_release_recovery`` met.
+   * - C9
+     - The 90 ohm start-up had no level check; the limit bench forced VOUT
+       with VIN at 0.
+     - low
+     - ``startup`` prints the final output; the limit bench forces VOUT
+       only from 0.2 ms, after the input is up.
+     - ``startup_level`` 1.797 V at least (ss_hot), met.

@@ -62,6 +62,63 @@ Sense channel fingers
 5 um and 4 um fingers at L = 0.5 um stop ngspice with a model parameter error
 (Pclm below zero) for the 5 V devices. The sense channel uses 10 um fingers.
 
+Dropout of 348 mV at ss_hot
+---------------------------
+At ss, 105 C, 2.3 V, with high resistors, the driver (30/1 behind 2 kohm of
+degeneration and a 0.57 V PTAT shift) could not pull the pass gate below
+0.90 V once the amplifier output sat 0.13 V under VIN, although the pass
+array carries 40 mA with its gate at 0.6 V there. The driver is now 60/1 and
+the shift resistor 1.4 Mohm (0.26 V at ss_cold, 0.45 V at ss_hot). Dropout
+at ss_hot is 233 mV in ``dropout``. Widening the driver to 90/1 alone cost
+6 degrees of margin at 20 mA, and 2.5 to 3 kohm of degeneration bought the
+margin back only by giving up the dropout again (307 mV at 3 kohm).
+
+Phase margin lost to the driver gate
+------------------------------------
+With the level-shift bypass raised to 4.6 pF, the driver gate is tied to the
+amplifier output above 25 kHz, so the driver's gate capacitance loads the
+amplifier output through the zero resistor. The 20 mA margin at tt fell from
+55.6 to 46.8 degrees with the 90/1 driver and the estimated wire loads. The
+zero resistor is now 1.2 Mohm with 300 pF (same zero frequency, a fifth less
+mid-band gain and a quarter higher pole on the amplifier output), which gives
+58 degrees at tt with the 60/1 driver in the trimmed stability run.
+
+No-load loop found off after the power-up transient
+---------------------------------------------------
+At ss_hot in FB mode at 3.0 V the loop gain at no load came out near zero,
+and ``loopgain.py`` refused it. The 30 ms power-up transient that sets the
+AC operating point ran with 20 us steps, and the output was still 70 mV high
+from the start-up overshoot when it ended, with only the divider current to
+discharge it, so the driver sat cut off. With 5 us steps the start-up
+settles and the loop is found on in every case. The same stop happened only
+under the project's ngspice settings (``ngbehavior=hsa``), so hand reruns of
+a bench must use the run folder's own initialisation file.
+
+Output overshoot after a short or an overload is removed
+--------------------------------------------------------
+When the limit ends at no load, the pass goes on delivering the constant
+limit (45 to 57 mA) for about 2 us after VOUT crosses 1.8 V, because the
+amplifier needs a few tens of millivolts at FB to swing its output down, and
+the integrator capacitor has followed the clamped output. The output rises
+at about 50 mV/us, peaks 2.3 to 3.6 % high and then falls only at 8 mV/ms,
+the divider current into 1 uF. Three attempts, each at the five corners or at
+tt as stated:
+
+1. A clamp NMOS (2/1) from the amplifier output to VSS with its gate on
+   DSRC, which stops the windup at about 0.96 V on DSRC. Peak after a short
+   3.2 % at tt, after a 27 ohm overload 3.6 % at ff_hot.
+2. The same clamp at 20/1. No better (3.2 % and 3.8 %), because the clamp
+   level moves little and the integrator still follows the clamped output.
+3. The amplifier tail doubled to 8 uA (tt only). Peak 2.1 % after a short and
+   2.4 % after an overload, still 2.2 % high 0.5 ms later, for 4 uA more
+   quiescent current, which would cost the quiescent stretch row at ff_hot.
+
+An ideal clamp at 0.15 V on DSRC (a behavioural source, tt only, not a
+design) still left 2.0 % after an overload. The peak is set by the constant
+limit over the output capacitor times the loop's response, and the 2 % bound
+at 0.5 ms cannot be reached by the divider's discharge alone. The 2/1 clamp
+is kept, and the four release rows stand as missed in the open items.
+
 Benches that measured the wrong thing
 -------------------------------------
 These were bench faults, not circuit faults, and are kept here because each

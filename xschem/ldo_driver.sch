@@ -49,9 +49,6 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 320 50 0 0 {name=R2 L=7.5 model=res_high_p
 C {lab_pin.sym} 320 20 0 0 {name=l26 lab=DS}
 C {lab_pin.sym} 320 80 0 0 {name=l27 lab=DSRC}
 C {lab_pin.sym} 300 50 0 0 {name=l28 lab=VSS}
-C {capa.sym} 420 50 0 0 {name=C2 m=1 value=20f}
-C {lab_pin.sym} 420 20 0 0 {name=l29 lab=DSRC}
-C {lab_pin.sym} 420 80 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -400 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l31 lab=VIN}
 C {lab_pin.sym} 580 -400 0 0 {name=l32 lab=POFF_H}
@@ -97,19 +94,11 @@ C {lab_pin.sym} 320 170 0 1 {name=l63 lab=GATE}
 C {lab_pin.sym} 280 200 0 0 {name=l64 lab=DSRC}
 C {lab_pin.sym} 320 230 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l66 lab=VSS}
-C {capa.sym} 500 -150 0 0 {name=C3 m=1 value=60f}
-C {lab_pin.sym} 500 -180 0 0 {name=l67 lab=GATE}
-C {lab_pin.sym} 500 -120 0 0 {name=l68 lab=VSS}
-C {capa.sym} 200 -30 0 0 {name=C4 m=1 value=30f}
-C {lab_pin.sym} 200 -60 0 0 {name=l69 lab=DG}
-C {lab_pin.sym} 200 0 0 0 {name=l70 lab=VSS}
 T {level shift: two bias units in series above and below, 0.25 uA} -60 -520 0 0 0.25 0.25 {}
 T {source and sink are built alike, so the amplifier carries no DC current} -60 -495 0 0 0.25 0.25 {}
-T {R_ls 1.8 Mohm, about 0.45 V at tt and PTAT, so OUT stays clear of the tail floor at ff_hot} -60 -220 0 0 0.25 0.25 {}
-T {C_ls 4.6 pF puts the R_ls pole and zero near 19 kHz, a decade under the 20 mA crossover} 140 -150 0 0 0.25 0.25 {}
-T {driver 90/1: 83 uA at 20 mA load with N = 240, wide so PG reaches 0.8 V at dropout, ss_hot} 260 -180 0 0 0.25 0.25 {}
+T {R_ls 1.4 Mohm, about 0.35 V at tt and PTAT, so the driver is off at the amplifier floor at ff_hot} -60 -220 0 0 0.25 0.25 {}
+T {C_ls 4.6 pF puts the R_ls pole and zero near 25 kHz, a decade under the 20 mA crossover} 140 -150 0 0 0.25 0.25 {}
+T {driver 60/1: 83 uA at 20 mA load with N = 240, wide so PG still falls to 0.8 V at dropout at ss_hot} 260 -180 0 0 0.25 0.25 {}
 T {R_s 2 kohm holds N gm near 50 mS at 20 mA} 360 40 0 0 0.25 0.25 {}
-T {estimated wire load, DSRC to limiter and mux} 400 100 0 0 0.25 0.25 {}
 T {M14 sinks GATE once DSRC rises under the limit, so the amplifier does not wind up} 260 280 0 0 0.25 0.25 {}
-T {estimated wire loads on GATE and DG} 140 40 0 0 0.25 0.25 {}
 T {pass off in PASS_OFF and LSENSE: PG to VIN, driver gate to VSS} 580 -90 0 0 0.25 0.25 {}

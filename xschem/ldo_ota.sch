@@ -42,10 +42,10 @@ C {lab_pin.sym} 480 -100 0 0 {name=l23 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=165 spiceprefix=X}
 C {lab_pin.sym} 500 70 0 0 {name=l24 lab=ZERO}
 C {lab_pin.sym} 500 130 0 0 {name=l25 lab=VSS}
-T {load: long and narrow, strong inversion, so it adds little offset} -60 -300 0 0 0.25 0.25 {}
-T {pair in weak inversion, body on VSS} -60 70 0 0 0.25 0.25 {}
+T {load 32/12, weak inversion, so OUT reaches within 0.1 V of VIN} -60 -300 0 0 0.25 0.25 {}
+T {pair 120/6 in weak inversion, body on VSS, long for 50 dB of gain at ss_hot} -60 70 0 0 0.25 0.25 {}
 T {the body effect keeps TAIL near 0.3 V at ff_hot, so OUT can fall low enough to turn the driver off} -60 100 0 0 0.25 0.25 {}
 T {tail: eight bias units, 4 uA, weak inversion for 0.1 V of headroom at ss_cold} 0 260 0 0 0.25 0.25 {}
-T {zero: R_z 1.5 Mohm, C_c 240 pF, about 440 Hz} 440 -200 0 0 0.25 0.25 {}
-T {above the zero the stage gain is gm R_z, about 35 dB} 440 -170 0 0 0.25 0.25 {}
+T {zero: R_z 1.2 Mohm, C_c 300 pF, about 450 Hz} 440 -200 0 0 0.25 0.25 {}
+T {above the zero the stage gain is gm R_z, about 31 dB, low enough that the R_z pole on OUT sits above the 20 mA crossover} 440 -170 0 0 0.25 0.25 {}
 T {INP is the diode side, so OUT falls as INN (FB) rises} -60 140 0 0 0.25 0.25 {}

@@ -27,14 +27,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VIN}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=VIN}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=VOUT}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VIN}
-C {capa.sym} 0 200 0 0 {name=C1 m=1 value=150f}
-C {lab_pin.sym} 0 170 0 0 {name=l17 lab=PG}
-C {lab_pin.sym} 0 230 0 0 {name=l18 lab=VIN}
-C {capa.sym} 200 200 0 0 {name=C2 m=1 value=100f}
-C {lab_pin.sym} 200 170 0 0 {name=l19 lab=VOUT}
-C {lab_pin.sym} 200 230 0 0 {name=l20 lab=VIN}
 T {pass: 240 fingers of 20 um at L = 0.5 um, 4.8 mm} -60 -120 0 0 0.25 0.25 {}
 T {carries 23 mA at 0.3 V with PG at 0.6 V, ss and -40 C} -60 -95 0 0 0.25 0.25 {}
 T {mirror finger, diode connected: N = 240} 180 -70 0 0 0.25 0.25 {}
 T {dummies off, one each side of the mirror finger} 380 -70 0 0 0.25 0.25 {}
-T {estimated wire loads: PG across the array, VOUT bus} -60 270 0 0 0.25 0.25 {}

@@ -1,0 +1,249 @@
+drc off
+units internal
+file delete -force ldo_core.mag ldo_core.gds
+load ldo_core
+cellname delete (UNNAMED)
+
+proc setbox {x1 y1 x2 y2} {
+    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {expr {round($v * 200)}}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# a leaf with its own origin at (x, y)
+proc place {cell x y {orient 0}} {
+    setbox $x $y $x $y
+    getcell $cell $orient child 0 0
+}
+
+# vias are painted last, as a single square at (x, y) or as an array over a rectangle
+proc via {layer x y args} {
+    if {[llength $args] == 0} {
+        set args [list [expr {$x + 0.14}] [expr {$y + 0.14}]]
+        set x [expr {$x - 0.14}]
+        set y [expr {$y - 0.14}]
+    }
+    lappend ::vias [list $layer $x $y {*}$args]
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# floorplan: limiter at the bottom, amplifier above it, driver on the amplifier output, pass array top right
+set lim_x -2.0
+set lim_y 277.0
+set ota_x 22.5
+set ota_y 286.1
+set top [expr {$ota_y + 425.1}]
+set gate_x [expr {$ota_x + 64.0}]
+set drv_y [expr {$top + 7.3}]
+set pass_x [expr {$ota_x + 494.7 - 88.64}]
+set pass_y [expr {$top + 5.6}]
+set right [expr {$ota_x + 494.7}]
+set roof [expr {$top + 93.3}]
+
+place ldo_limiter $lim_x $lim_y
+place ldo_ota $ota_x $ota_y
+# turned so that its pins face down onto the amplifier output, GATE the last of them
+place ldo_driver [expr {$gate_x - 9.6}] $drv_y 90v
+place ldo_pass $pass_x $pass_y
+
+# driver pins along its bottom edge
+set driver {GATE 9.6 VSS 8.2 VIN 7.5 PG 6.8 DSRC 5.4 PB 4.7 NB 4.0 POFF_H 1.9 SENSE_H 1.2}
+proc driver_x {net} {expr {$::gate_x - 9.6 + [dict get $::driver $net]}}
+
+# limiter pins on its top edge (centre, width) and their columns beside the amplifier, in its own x
+set limiter {
+    VIN     {3.0 2.0 3.0}
+    VSS     {5.5 2.0 5.5}
+    VOUT    {7.15 0.4 8.0}
+    VREF    {7.95 0.4 10.0}
+    DSRC    {9.6 2.0 13.0}
+    PB      {11.25 0.4 16.0}
+    NB      {12.05 0.4 18.0}
+    POFF_H  {12.85 0.4 20.0}
+    SENSE_H {13.65 0.4 22.0}
+}
+proc column_x {net} {expr {$::lim_x + [lindex [dict get $::limiter $net] 2]}}
+
+# The columns spread out on metal3 turns between limiter and amplifier, which keeps DSRC 1.8 um
+# from its neighbours over the full height. A turn sits above every pin whose column it crosses.
+set turns {SENSE_H POFF_H NB PB DSRC VREF VOUT}
+proc column {net y_end} {
+    global lim_x lim_y limiter turns
+    lassign [dict get $limiter $net] pin width
+    set half [expr {$width / 2}]
+    set x1 [expr {$lim_x + $pin}]
+    set x2 [column_x $net]
+    set y [expr {$lim_y + 0.35}]
+    if {$net in $turns} {
+        set turn [expr {$lim_y + 1.9 + 0.9 * [lsearch $turns $net]}]
+        set h [expr {$width > 1.0 ? 0.3 : 0.2}]
+        rect metal2 [expr {$x1 - $half}] $y [expr {$x1 + $half}] [expr {$turn + $h}]
+        rect metal3 [expr {$x1 - $half}] [expr {$turn - $h}] [expr {$x2 + $half}] [expr {$turn + $h}]
+        foreach x [list $x1 $x2] {
+            set a [expr {max($half - 0.1, 0.14)}]
+            via via2 [expr {$x - $a}] [expr {$turn - 0.14}] [expr {$x + $a}] [expr {$turn + 0.14}]
+        }
+        set y [expr {$turn - $h}]
+    }
+    rect metal2 [expr {$x2 - $half}] $y [expr {$x2 + $half}] $y_end
+}
+
+# GATE, straight up from the amplifier output into the driver
+rect metal3 [expr {$gate_x - 0.2}] [expr {$top - 0.5}] [expr {$gate_x + 0.2}] [expr {$drv_y + 0.5}]
+
+# channel between amplifier and driver: net, layer, height above the amplifier, width.
+# Only the metal1 tracks cross GATE, the metal3 tracks stop at their driver pins.
+set tracks {
+    VSS     metal3 1.5 1.0
+    VIN     metal1 2.8 1.0
+    DSRC    metal3 2.8 0.6
+    PB      metal3 3.7 0.4
+    PG      metal1 4.0 0.6
+    NB      metal3 4.5 0.4
+    VOUT    metal1 4.9 0.4
+    POFF_H  metal3 5.3 0.4
+    SENSE_H metal3 6.1 0.4
+}
+set ports {PG DSRC PB NB POFF_H SENSE_H}
+set risers [dict create VOUT [expr {$pass_x - 6.5}] VIN [expr {$pass_x - 3.8}] PG [expr {$pass_x - 1.0}]]
+
+foreach {net layer height width} $tracks {
+    set y [expr {$top + $height}]
+    set y1 [expr {$y - $width / 2}]
+    set y2 [expr {$y + $width / 2}]
+    set track($net) [list $layer $y1 $y2]
+    set x1 0
+    if {$net ni $ports} {
+        set x1 [expr {[column_x $net] - [lindex [dict get $limiter $net] 1] / 2}]
+    }
+    if {[dict exists $risers $net]} {
+        set x2 [expr {[dict get $risers $net] + 0.4}]
+    } else {
+        set x2 [expr {[driver_x $net] + 0.2}]
+    }
+    rect $layer $x1 $y1 $x2 $y2
+
+    if {[dict exists $driver $net]} {
+        set x [driver_x $net]
+        rect metal3 [expr {$x - 0.2}] [expr {$layer eq "metal3" ? $y1 : $y - 0.2}] [expr {$x + 0.2}] [expr {$drv_y + 0.5}]
+        if {$layer eq "metal1"} {
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            via via2 $x $y
+            via via1 $x $y
+        }
+    }
+
+    if {[dict exists $limiter $net]} {
+        column $net [expr {$y2 + 0.1}]
+        set x [column_x $net]
+        set cut [expr {$layer eq "metal3" ? "via2" : "via1"}]
+        if {[lindex [dict get $limiter $net] 1] > 1.0} {
+            via $cut [expr {$x - 0.9}] [expr {$y1 + 0.1}] [expr {$x + 0.9}] [expr {$y2 - 0.1}]
+        } else {
+            via $cut $x $y
+        }
+    }
+}
+
+# amplifier supply from the VIN track
+rect metal1 [expr {$ota_x + 10.0}] [expr {$top - 1.0}] [expr {$ota_x + 12.0}] [lindex $track(VIN) 1]
+
+# amplifier inputs and bias on its left edge
+set ota_pins {VREF 409.275 FB 393.725 NB 369.455}
+foreach {net height} $ota_pins {
+    set y [expr {$ota_y + $height}]
+    set x [expr {$ota_x - 0.7}]
+    rect metal3 [expr {$net eq "NB" ? [column_x NB] - 0.2 : 0}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$ota_x + 0.6}] [expr {$y + 0.2}]
+    via via2 $x $y
+    if {$net eq "NB"} {
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$ota_x + 0.6}] [expr {$y + 0.2}]
+        via via1 $x $y
+    }
+    if {$net eq "VREF"} {
+        column VREF [expr {$y + 0.3}]
+    }
+    if {[dict exists $limiter $net]} {
+        via via2 [column_x $net] $y
+    }
+}
+
+# VSS: the amplifier's bottom plate sheet, the limiter column and the left edge
+set vss_y1 [expr {$ota_y + 10.0}]
+set vss_y2 [expr {$ota_y + 50.0}]
+rect metal3 0 $vss_y1 [expr {$ota_x + 0.5}] $vss_y2
+set x [column_x VSS]
+via via2 [expr {$x - 0.9}] [expr {$vss_y1 + 0.1}] [expr {$x + 0.9}] [expr {$vss_y2 - 0.1}]
+
+# VIN and VOUT buses on metal3 to metal5, each over the full length of its pass strap.
+# The straps carry their own via3 and via4 grid, so the bus vias stay outside the pass.
+# At 20 mA, with the three layers in parallel at 0.013 ohm/sq, the VIN bus (93.6 um wide, at most
+# 8.5 um long) drops 0.02 mV and the VOUT bus (26.7 um wide, fed along 88.6 of its 95.8 um) about
+# 0.5 mV, beside the 0.9 mV of the pass cell's own combs.
+set vin_y1 [expr {$pass_y + 79.16}]
+set vout_y1 [expr {$top - 34.7}]
+set vout_y2 [expr {$pass_y - 13.6}]
+set buses [list [list [expr {$pass_x - 5.0}] $vin_y1 $right $roof [expr {$pass_y + 83.16}] $roof] \
+    [list [expr {$pass_x - 7.2}] $vout_y1 $right $vout_y2 $vout_y1 [expr {$pass_y - 17.6}]]]
+foreach bus $buses {
+    lassign $bus x1 y1 x2 y2 v1 v2
+    foreach layer {metal3 metal4 metal5} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    via via3 [expr {$x1 + 0.2}] [expr {$v1 + 0.2}] [expr {$x2 - 0.2}] [expr {$v2 - 0.2}]
+    via via4 [expr {$x1 + 0.4}] [expr {$v1 + 0.4}] [expr {$x2 - 0.4}] [expr {$v2 - 0.4}]
+}
+
+# risers from the channel: VOUT down to its bus, VIN up to its bus, PG up into the pass gate strip
+lassign $track(VOUT) layer y1 y2
+set x [dict get $risers VOUT]
+rect metal2 [expr {$x - 0.4}] [expr {$vout_y2 - 3.0}] [expr {$x + 0.4}] $y2
+via via1 $x [expr {($y1 + $y2) / 2}]
+via via2 [expr {$x - 0.3}] [expr {$vout_y2 - 2.9}] [expr {$x + 0.3}] [expr {$vout_y2 - 0.1}]
+
+lassign $track(VIN) layer y1 y2
+set x [dict get $risers VIN]
+rect metal2 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$roof - 0.5}]
+via via1 [expr {$x - 0.3}] [expr {$y1 + 0.1}] [expr {$x + 0.3}] [expr {$y2 - 0.1}]
+via via2 [expr {$x - 0.3}] [expr {$vin_y1 + 0.2}] [expr {$x + 0.3}] [expr {$roof - 0.6}]
+
+lassign $track(PG) layer y1 y2
+set x [dict get $risers PG]
+rect metal2 [expr {$x - 0.3}] $y1 [expr {$pass_x + 0.6}] [expr {$pass_y + 12.7}]
+via via1 $x [expr {($y1 + $y2) / 2}]
+
+foreach v $vias {
+    rect {*}$v
+}
+
+# ports: signals on the left edge, VIN on the top edge, VOUT on the right edge
+set index 1
+foreach net {VIN VSS VREF FB VOUT PB NB POFF_H SENSE_H PG DSRC} {
+    switch $net {
+        VIN {pin VIN $index metal5 [expr {$pass_x - 5.0}] [expr {$roof - 0.4}] $right $roof}
+        VOUT {pin VOUT $index metal5 [expr {$right - 0.4}] $vout_y1 $right $vout_y2}
+        VSS {pin VSS $index metal3 0 $vss_y1 1.0 $vss_y2}
+        VREF - FB {
+            set y [expr {$ota_y + [dict get $ota_pins $net]}]
+            pin $net $index metal3 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+        }
+        default {
+            lassign $track($net) layer y1 y2
+            pin $net $index $layer 0 $y1 1.0 $y2
+        }
+    }
+    incr index
+}
+
+save ldo_core
+gds write ldo_core
+quit -noprompt
