@@ -125,3 +125,43 @@ binding bias figure, the start-up core current, is at least 0.443 uA at every
 crossing. The limiter's supply current (at most 0.7 uA at tt) is 0.709 to
 0.726 uA with low resistors at tt, ss_cold and ff_cold, because its reference
 current is VREF over a resistor.
+
+Phase margin on the extracted core
+----------------------------------
+
+After the loop core was drawn, ``stability`` (normal mode, all twelve cases)
+was run again at the seven crossings on the extracted core, from the commit
+that drew it, with the same scratch configuration and the ldo_core extraction
+of ``make extract``. Every case ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least margin (deg)
+     - Its crossover (kHz)
+   * - ff_hot_2v3
+     - 54.9
+     - 182
+   * - ss_hot_low
+     - 54.8
+     - 0.61
+   * - ss_cold_low
+     - 55.1
+     - 204
+   * - ff_cold_low
+     - 48.2
+     - 239
+   * - ff_hot_high
+     - 48.9
+     - 163
+   * - tt_high
+     - 50.3
+     - 168
+   * - tt_low
+     - 52.7
+     - 209
+
+The least margin over the locked corners and the crossings is that of
+ff_cold, 46.0 degrees at 20 mA with 10 mOhm, in CI.
+

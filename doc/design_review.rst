@@ -173,7 +173,9 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
      - high
      - ``make limit-mismatch`` samples at 3.3 V input at all five corners
        and writes every sample into the record.
-     - The limit mismatch record (150 samples), see its own status.
+     - The limit mismatch record: 150 samples on the extracted core, none
+       outside the window (I_lim 37.6 to 54.2 mA, I_sc at least 14.4 mA,
+       ratio at most 0.443). Met.
    * - C5
      - The amplifier winds up while the limit holds, so the output peaks
        4 % high when a short or overload is removed.
