@@ -10,8 +10,10 @@ sense mode lets a production tester read the limiter at tens to hundreds of
 microamps through the ATEST pad.
 
 The whole regulator exists as transistors (xschem leaf cells and a SPICE level
-above them). The loop core is not drawn yet, and the real-number model and the
-test controller are not written yet (see Open items).
+above them), and its loop core (amplifier, driver, limiter and pass array) is
+drawn in Magic, clean in DRC and LVS, and simulated from its extraction in
+every bench. The real-number model and the test controller are not written
+yet (see Open items).
 
 ## Block diagram
 
@@ -28,81 +30,116 @@ test controller are not written yet (see Open items).
 | Cell | Source | Content |
 |---|---|---|
 | ldo_bias | xschem/ldo_bias.sch, written by xschem/gen/bias_cell.py | weak-inversion beta multiplier, 0.5 uA a branch at tt, DC start-up |
-| ldo_ota | xschem/ldo_ota.sch | NMOS-input 5T amplifier, 4 uA tail, R_z 1.5 Mohm and C_c 240 pF |
-| ldo_driver | xschem/ldo_driver.sch | PTAT level shift between matched source and sink, NMOS driver with R_s 2 kohm, pass-off switches |
+| ldo_ota | xschem/ldo_ota.sch | NMOS-input 5T amplifier, 4 uA tail, R_z 1.2 Mohm and C_c 300 pF |
+| ldo_driver | xschem/ldo_driver.sch | PTAT level shift (R_ls 1.4 Mohm, C_ls 4.6 pF) between matched source and sink, NMOS driver 60/1 with R_s 2 kohm, windup clamp, pass-off switches |
 | ldo_pass | xschem/ldo_pass.sch | 240 fingers of 20 um at L = 0.5 um, mirror finger (N = 240), dummies |
 | ldo_divider | xschem/ldo_divider.sch | nine 25 kohm res_high_po units, 3 over 6 |
-| ldo_limiter | xschem/ldo_limiter.sch, written by xschem/gen/limiter_cell.py | region sense, six-unit bank switched at the drains, release switch, flat reference (VREF over 4.8 Mohm), start-up and repeat blanking |
+| ldo_limiter | xschem/ldo_limiter.sch, written by xschem/gen/limiter_cell.py | region sense, six-unit bank switched at the drains (short-circuit pair of 200 of 720 fingers), release switch, flat reference (VREF over 4.8 Mohm), start-up blanking and a repeat timer from the bias |
 | ldo_levelshift | xschem/ldo_levelshift.sch | DVDD to VIN latch shifter with clear |
 | ldo_dvdd_detect | xschem/ldo_dvdd_detect.sch | clears the shifters while DVDD is absent |
 | ldo_testmux | xschem/ldo_testmux.sch | three 5 V transmission gates to ATEST, 1 Mohm in the FB and PG channels |
-| ldo_analog | spice/ldo_analog.spice | the leaves connected, mode enables as DVDD-level inputs |
+| ldo_core | spice/ldo_core.spice, drawn by layout/ldo_core.tcl | the loop core: amplifier, driver, limiter and pass array |
+| ldo_analog | spice/ldo_analog.spice | the blocks connected, mode enables as DVDD-level inputs |
 
 Ports of ldo_analog: VIN, VOUT, VSS, VREF (1.2 V), DVDD (1.62 to 1.98 V, a
 separate pin, held by the tester in the sense and pass-off modes), EN_FB,
 EN_PG, EN_SENSE, PASS_OFF (DVDD level) and ATEST.
 
+## Drawn loop core
+
+The amplifier, driver, limiter and pass array are drawn as Magic Tcl scripts
+in layout/ with the kit's device generators, and ldo_core places and wires
+them (517 x 805 um, most of it the 300 pF compensation capacitor and the
+limiter's sink bank). `make layout` builds the GDS into build/layout/, `make
+extract` the extraction that every bench of signoff/ldo.toml simulates in
+place of the four schematics. signoff/ldo_core.toml checks the five cells in
+the kit's KLayout DRC deck and Magic's rules, LVS against the schematics, the
+extraction, and the row core_pass_current on the drawn core alone. The VIN
+and VOUT metal adds about 1.4 mV at 20 mA. doc/layout.rst gives the matching
+drawn in each cell.
+
+![ldo_core layout](doc/ldo_core_layout.png)
+
+The picture is from the layout (build/layout/ldo_core.gds, `make layout-png`).
+
 ## Results
 
-Every figure is from the schematic with the kit's device and resistor models,
-junction areas and estimated wire loads, from `make test` (the `signoff run`
-of CI) on 2026-12-24, commit "Block benches for the driver and the pass array". The worst
-corner is given; the corners are tt (3.3 V, 27 C), ss_cold (2.3 V, -40 C,
-passives high) and ff_hot (3.6 V, 105 C, passives low).
+Figures are from the CI run (`bash .ci/run` on a clean clone, `make test`) of
+commit f848894 "Limit mismatch record on the extracted core at five corners"
+on 2026-12-24. Each gives the worst of the five corners: tt (3.3 V, 27 C),
+ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 105 C), ff_cold (3.6 V, -40 C), with
+resistors and capacitors high, and ff_hot (3.6 V, 105 C, low). Source says
+what was simulated: "extracted core" is the whole regulator with the loop core
+from its extraction and the bias, divider, level shifters, DVDD detector and
+test mux from their schematics; "drawn core" is the extracted loop core alone.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| dropout at 20 mA | at most 300 mV | 271 mV | ff_hot | bench/dropout.spice |
-| constant limit current, 1.4 V out, 3.3 V in | 30 to 75 mA | 46.8 to 57.0 mA | ss_cold, ff_hot | bench/limit.spice |
-| short-circuit current, 0 V out | at least 8 mA | 21.3 mA | ss_cold | bench/limit.spice |
-| short-circuit ratio | at most 0.5 | 0.465 | ff_hot | bench/limit.spice |
-| phase margin, 0 to 20 mA, 10 and 100 mOhm | at least 45 deg | 55.6 deg at 209 kHz | tt | bench/stability.spice |
-| output noise, 10 Hz to 100 kHz, 10 mA | at most 120 uVrms | 30.9 uVrms | ff_hot | bench/noise.spice |
-| output error at 1 mA, 3 sigma of 30 samples | within 1.5 % | 0.50 % | ff_hot | bench/accuracy.spice |
-| quiescent current, no load | at most 40 uA (tt) | 14.2 uA | tt | bench/quiescent.spice |
-| quiescent current at every corner (stretch) | at most 20 uA | 17.5 uA | ff_hot | bench/quiescent.spice |
-| PSRR at 1 kHz, 10 mA (stretch) | at least 50 dB | 44.3 dB, missed | ss_cold | bench/psrr.spice |
-| regulation at tt | at most 2 % | 0.27 % | tt | bench/system.spice |
-| regulation at every corner | at most 3 % | 0.31 % | ff_hot | bench/system.spice |
-| start-up, 1 ms ramp, 90 ohm | at most 1000 us | 0 us | all | bench/startup.spice |
-| bias core current after 10 us and 10 ms ramps | at least 0.3 uA | 0.352 uA | ss_cold | bench/bias_startup.spice |
-| model against transistors | at most 10 % | not built | | |
-| controller bench, reset test, flow | | not built | | |
+| Row | Limit | Worst | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| dropout at 20 mA | at most 300 mV | 236 mV | ss_hot | extracted core | bench/dropout.spice |
+| constant limit current, 1.4 V out, 3.3 V in | 30 to 75 mA | 40.8 to 52.2 mA | ss_hot, ff_hot | extracted core | bench/limit.spice |
+| short-circuit current, 0 V out | at least 8 mA | 15.6 mA | ss_hot | extracted core | bench/limit.spice |
+| short-circuit ratio | at most 0.5 | 0.427 | ff_cold | extracted core | bench/limit.spice |
+| phase margin, 0 to 20 mA, 10 and 100 mOhm | at least 45 deg | 46.0 deg | ff_cold | extracted core | bench/stability.spice |
+| output noise, 10 Hz to 100 kHz, 10 mA | at most 120 uVrms | 30.6 uVrms | ss_hot | extracted core | bench/noise.spice |
+| output error at 1 mA, 3 sigma of 30 samples | within 1.5 % | 0.46 % | ff_cold | extracted core | bench/accuracy.spice |
+| quiescent current, no load | at most 40 uA (tt) | 14.2 uA | tt | extracted core | bench/quiescent.spice |
+| quiescent current at every corner (stretch) | at most 20 uA | 17.5 uA | ff_hot | extracted core | bench/quiescent.spice |
+| PSRR at 1 kHz, 10 mA (stretch) | at least 50 dB | 41.4 dB, missed | ss_hot | extracted core | bench/psrr.spice |
+| regulation at tt | at most 2 % | 0.28 % | tt | extracted core | bench/system.spice |
+| regulation at every corner | at most 3 % | 0.41 % | ss_hot | extracted core | bench/system.spice |
+| start-up, 1 ms ramp, 90 ohm | at most 1000 us | 0 us (output 1.797 V at least) | all | extracted core | bench/startup.spice |
+| bias core current after 10 us and 10 ms ramps | at least 0.3 uA | 0.352 uA | ss_cold | extracted core | bench/bias_startup.spice |
+| pass current of the drawn core at the dropout point | at least 20 mA | 27.6 mA | ss_cold | drawn core | bench/blocks/core_pass.spice |
+| phase margin in FB and PG modes | at least 45 deg | 47.5 and 46.0 deg | ff_cold | extracted core | bench/stability.spice |
+| model against transistors | at most 10 % | not built | | | |
+| controller bench, reset test, flow | | not built | | | |
 
 The project's own rows (blocks, review findings, test modes, supply order,
-sense mode, short release) are in signoff/ldo.toml and all met in that run.
-The 30-sample mismatch run of the limit bench is recorded in
+sense mode, short release, drawn core) are in signoff/ldo.toml and
+signoff/ldo_core.toml. All are met in that run except the four rows on the
+output after a short or an overload is removed, which stand in the open items
+with their figures. The block benches of the amplifier, driver, pass array
+and limiter simulate the schematics of those leaves; every whole-circuit
+bench simulates the extracted core with the other blocks from their
+schematics. The 30-sample mismatch run of the limit bench is recorded in
 doc/limit_mismatch.rst.
 
 ## Commands
 
 ```
 make system     # the whole regulator at tt: start-up, load steps 0 to 20 mA, input steps; prints its figures
-make test       # unit tests, scripted-schematic check, then signoff run signoff/ldo.toml and the open items
+make test       # netlists, layouts and extraction, unit tests, scripted-schematic check,
+                # then signoff run signoff/ldo_core.toml and signoff/ldo.toml, and the open items
 ```
 
-`make limit-mismatch` runs the 30-sample limit record. `bash .ci/run` is what
-CI runs; it calls `make test`, and took 231 s on 8 cores for the run above.
+`make limit-mismatch` runs the 30-sample limit record at five corners on the
+extracted core. `bash .ci/run` is what CI runs; it calls `make test`, and
+took 1966 s on 8 cores for the run above, while other jobs shared the
+machine.
 
 ## Required tools
 
-signoff is required: it runs every bench at the three corners with fixed-seed
-mismatch where a row asks for it, and judges each figure against the locked
-limits in signoff/ldo.limits.toml. Only its last line, SIGNOFF PASS, is signed
-off. SIGNOFF OPEN means every failing item stands in signoff/pending. Also
-needed: ngspice 45, xschem, GNU make, Python 3 and the sky130A PDK under
-$PDK_ROOT.
+signoff is required: it checks the drawn core's DRC, LVS and extraction, runs
+every bench at the five corners with fixed-seed mismatch where a row asks for
+it, and judges each figure against the locked limits in
+signoff/ldo.limits.toml. Only its last line, SIGNOFF PASS, is signed off;
+`make test` runs it on signoff/ldo_core.toml and on signoff/ldo.toml, and
+each gives its own last line. SIGNOFF OPEN means every failing item stands in
+signoff/pending. Also needed: ngspice 45, xschem, Magic, GNU make, Python 3
+and the sky130A PDK under $PDK_ROOT, and for the layout picture a Python with
+the klayout module ($PYTHON_EXE).
 
 ## Open items
 
 signoff/pending holds every row not met and every part not built yet: the
 real-number model and its agreement row, the test controller with its bench,
-reset test and flow, the drawn loop core and its parent cell, the layout and
-logic faults, the datasheet, the PSRR stretch row and the crossings outside
-CI.
+reset test and flow, the logic fault, the datasheet, the four rows on the
+output after a short or an overload is removed (three attempts recorded in
+doc/failures.rst), and the PSRR stretch row.
 
 ## Documents
 
 doc/design_review.rst holds the review findings and their coverage,
-doc/failures.rst the design failures met while building, and
+doc/failures.rst the design failures met while building, doc/layout.rst the
+drawn loop core, doc/crossings.rst the corner crossings run outside CI, and
 doc/limit_mismatch.rst the limit mismatch record.
