@@ -13,7 +13,8 @@ GENERATED := ldo_bias ldo_limiter
 
 LAYOUTS := ldo_pass ldo_driver ldo_ota ldo_limiter ldo_core
 
-.PHONY: all netlist layout extract layout-png test unit schematics-check signoff system limit-mismatch clean
+.PHONY: all netlist layout extract layout-png test unit schematics-check signoff system limit-mismatch flow plots datasheet-figures datasheet-table clean \
+	model-foldback model-hiccup model-sweeps
 
 all: netlist layout extract
 
@@ -88,6 +89,46 @@ limit-mismatch: netlist extract
 	  signoff sim signoff/ldo.toml limit --corner $$corner --samples 30 --at vdd=3.3 --out build/limit_mismatch_$$corner | tee build/limit_mismatch_$$corner.txt || exit 1; \
 	done
 	python3 doc/gen/limit_mismatch_record.py build doc/limit_mismatch_samples.inc
+
+# the test controller through the stock OpenROAD flow for sky130hd, slow and fast corners, in build/flow
+flow:
+	bash flow/run.sh
+
+# records on the real-number model with its typical parameters, too long for CI; each writes its data and
+# log under build/model and prints a short summary
+build/model/%.vvp: model/ldo_model.sv tb/model_%_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+model-foldback: build/model/foldback.vvp
+	set -o pipefail; vvp -n $< +out=build/model/foldback.txt | tee build/model/foldback.log
+
+model-hiccup: build/model/hiccup.vvp
+	set -o pipefail; vvp -n $< +out=build/model/hiccup.txt | tee build/model/hiccup.log
+
+model-sweeps: build/model/sweeps.vvp
+	set -o pipefail; vvp -n $< +load=build/model/load_regulation.txt +line=build/model/line_regulation.txt \
+	  | tee build/model/sweeps.log
+
+# datasheet curves and tables from the last sign-off run (make test); RUN names that run on every plot and
+# table row. The plots need matplotlib, which Debian's python3-matplotlib gives the system's Python.
+PLOT_PYTHON ?= /usr/bin/python3
+RUN ?= $(shell git describe --always --dirty 2>/dev/null)
+RUNS := build/signoff/ldo/spec
+FIGURES := foldback regulation loopgain noise psrr startup loadstep
+
+plots:
+	@test -n "$(RUN)" || { echo "no run name: give RUN=NAME"; exit 1; }
+	$(PLOT_PYTHON) doc/gen/plots.py $(RUNS) build/plots --run "$(RUN)"
+
+datasheet-figures: plots
+	@mkdir -p doc/figures
+	cp $(patsubst %,build/plots/%.png,$(FIGURES)) doc/figures/
+
+datasheet-table:
+	@test -n "$(RUN)" || { echo "no run name: give RUN=NAME"; exit 1; }
+	python3 doc/gen/datasheet_table.py $(RUNS)/values.csv signoff/ldo.limits.toml signoff/ldo.toml \
+	  doc/datasheet_table.inc --run "$(RUN)" --sense-out doc/datasheet_sense.inc
 
 # the picture of the drawn core in doc/, from its GDS
 layout-png: build/layout/ldo_core.gds

@@ -22,5 +22,11 @@ noise v(vout) Vsupply dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
+
+* density curve
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

@@ -24,5 +24,8 @@ let rejection = -db(v(vout)/v(supply))
 meas ac psrr_1khz_db find rejection at=1k
 meas ac psrr_100khz_db find rejection at=100k
 print psrr_1khz_db psrr_100khz_db
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 .endc
 .end

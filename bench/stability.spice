@@ -20,8 +20,7 @@ Renpg enpg_source en_pg 1k
 Vlow low 0 0
 Rensense low en_sense 1k
 Rpassoff low pass_off 1k
-Vpgflag pgflag 0 {pgmode}
-Rpgflag pgflag 0 1meg
+.csparam pgmode_flag={pgmode}
 xdut vin vout 0 vref dvdd en_fb en_pg en_sense pass_off atest vsense ldo_analog_core
 * sink load, collapsing below 50 mV as an electronic load does, so no operating point has VOUT negative
 Bload vout 0 i = {iload}*tanh(max(v(vout), 0)/50m)
@@ -33,19 +32,12 @@ Ilg 0 vout dc 0 ac 0
 .control
 set num_threads=1
 
-* operating points come from a 15 ms power-up transient: a plain one can fail to converge,
-* or land in a state with the loop off, among the limiter's timers and latches. The margins
-* agree with those after 30 ms within 0.5 degree at tt, ff_cold and ss_hot in FB mode.
-optran 0 0 0 5u 15m 500u
-
 set wr_singlescale
 set wr_vecnames
-save vout vlg#branch pgflag
+save vout vlg#branch
 
 * PG mode is specified from 1 mA of load
-op
-let pgon = v(pgflag)
-set pgmode = "$&pgon"
+set pgmode = "$&pgmode_flag"
 
 foreach load 0 10u 100u 1m 5m 20m
   foreach esr 10m 100m
@@ -57,7 +49,15 @@ foreach load 0 10u 100u 1m 5m 20m
       alterparam esr = $esr
       alterparam iload = $load
       reset
-      optran 0 0 0 5u 15m 500u
+      * Operating points come from a power-up transient: a plain one can fail to converge, or land
+      * with the loop off among the limiter's timers and latches. At no load and 10 uA only the
+      * divider and the load discharge the start-up overshoot, so those run 15 ms; the margins agree
+      * with those after 30 ms within 0.5 degree at tt, ff_cold and ss_hot in FB mode.
+      if $load < 100u
+        optran 0 0 0 5u 15m 500u
+      else
+        optran 0 0 0 5u 5m 500u
+      end
       set case = load_{$load}_esr_{$esr}
       alter vlg acmag=1
       alter ilg acmag=0

@@ -20,7 +20,9 @@ Bload vout 0 i = {isink}*tanh(max(v(vout), 0)/50m)
 
 .control
 set num_threads=1
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vin)
 
 * 1 ms ramp into 90 ohm
 tran 2u 3m
@@ -31,6 +33,7 @@ let late = (last_r - 1m)*1e6
 let settle_us = (late + abs(late))/2
 let final_v = final_r
 print settle_us final_v
+wrdata startup_90ohm.txt v(vout) v(vin)
 
 * 1 ms ramp into a 20 mA sink
 alterparam rload=1e9

@@ -16,8 +16,11 @@ Iload vout 0 pwl(0 0 5m 0 5.001m 20m 17m 20m 17.001m 0)
 
 .control
 set num_threads=1
-save v(vout) v(xb.vin)
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(xb.vin) @iload[current]
 tran 2u 30m
+wrdata system.txt v(vout) v(xb.vin) @iload[current]
 
 * settled output at the end of each interval
 meas tran start avg v(vout) from=4.5m to=5m

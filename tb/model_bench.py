@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# the limit test and the blocks run at 3.3 V input at every corner, as the limit rows do
+VIN = 3.3
+DROPOUT_V = 0.3
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+# a measure that finds no crossing reports an error and leaves its figure unprinted, which the
+# bench then treats as a missing figure or an absent region; every other error fails the run
+FAILURE_LINE = re.compile(r"^\s*(error\b(?!:\s*measure\b)|.*\baborted\b|.*\btimestep too small\b)", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def prepare_deck(text, header, netlist, params):
+    """Deck text with the cells' own includes replaced by the corner's header and netlist, other
+    includes made absolute, and params set just before .control (the last .param wins in ngspice)."""
+    lines = text.splitlines()
+    if not lines:
+        raise BenchError("empty deck")
+    out = [lines[0]]
+    cells_included = False
+    for line in lines[1:]:
+        match = INCLUDE_LINE.match(line)
+        if match:
+            path = match.group(1)
+            if path == "bench/leaves.spice" or path.startswith("build/netlist/"):
+                if not cells_included:
+                    out.append(f".include {header}")
+                    out.append(f".include {netlist}")
+                    cells_included = True
+                continue
+            if not os.path.isabs(path):
+                line = f".include {os.path.join(ROOT, path)}"
+        if line.strip().lower() == ".control":
+            if params:
+                out.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+            params = None
+        out.append(line)
+    if not cells_included:
+        raise BenchError("deck includes no cells")
+    if params is not None:
+        raise BenchError("deck has no .control section")
+    return "\n".join(out) + "\n"
+
+
+def parse_figures(text):
+    """Every 'name = number' line; a later value replaces an earlier one. Lines of another form
+    (meas reports, ngspice notes) are not figures."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        figures[match.group(1)] = value
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{source}: no figure {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise BenchError(f"{source}: figure {', '.join(bad)} is not a number")
+    return {name: figures[name] for name in names}
+
+
+def failures(text):
+    return [line.strip() for line in text.splitlines() if FAILURE_LINE.match(line)]
+
+
+def run(command, log_path, cwd):
+    result = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log_path, "w") as log:
+        log.write(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"{' '.join(command)} exited with {result.returncode}, see {log_path}")
+    found = failures(result.stdout)
+    if found:
+        raise BenchError(f"{' '.join(command)}: {found[0]} (see {log_path})")
+    return result.stdout
+
+
+def simulate(deck, name, env, params):
+    with open(os.path.join(ROOT, deck)) as source:
+        text = prepare_deck(source.read(), env["header"], env["netlist"], params)
+    path = os.path.join(env["dir"], f"{name}.spice")
+    with open(path, "w") as out:
+        out.write(text)
+    output = run(["ngspice", "-b", path], os.path.join(env["dir"], f"{name}.log"), env["dir"])
+    return parse_figures(output)
+
+
+def in_range(value, low, high, what):
+    if not low <= value <= high:
+        raise BenchError(f"{what} = {value:.6g} is outside {low} to {high}, so the operating point is not trusted")
+
+
+def region_parameters(regions):
+    """Limiter parameters from the regions deck. A region whose current step is absent (no foldback,
+    no release) gets an edge that the model never reaches, and a note says so."""
+    notes = []
+    limit, short = regions["ilim_ma"], regions["isc_ma"]
+    if limit <= 0 or short <= 0:
+        raise BenchError(f"region currents {limit:.6g} and {short:.6g} mA are not both positive")
+    if "vtn_v" in regions:
+        vtn = regions["vtn_v"]
+    elif limit > 1.2 * short:
+        raise BenchError("the short and limit currents differ but the edge between them was not found")
+    else:
+        vtn = 0.0
+        notes.append(f"no short-circuit region: {short:.4g} mA at 0 V against {limit:.4g} mA at 1.4 V")
+    if "vtp_v" in regions:
+        vtp = regions["vtp_v"]
+    else:
+        vtp = 0.0
+        notes.append("no release up to 3.1 V at the output")
+    if "blank_us" in regions:
+        blank = regions["blank_us"]
+        if not 0 < blank < 450:
+            raise BenchError(f"start-up blanking of {blank:.6g} us reaches the short-region window")
+    else:
+        blank = 0.0
+        notes.append("no start-up blanking seen")
+    parameters = {
+        "I_LIMIT": limit * 1e-3,
+        "I_SHORT": short * 1e-3,
+        "V_TN": vtn,
+        "V_TP": vtp,
+        "BLANK_TIME": blank * 1e-6,
+    }
+    return parameters, notes
+
+
+def loop_parameters(loop, dropout_ma):
+    """Loop, pass and supply parameters from the loop-gain deck and the pass at the dropout point."""
+    in_range(loop["vout_0_v"], 1.7, 1.9, "no-load output")
+    in_range(loop["vout_20_v"], 1.7, 1.9, "20 mA output")
+    in_range(loop["iq_ua"] - loop["divider_ua"], 0.5, 40, "no-load input current less the divider's (uA)")
+    in_range(loop["loop_gain_0_db"], 20, 120, "no-load loop gain (dB)")
+    in_range(loop["loop_gain_20_db"], 20, 120, "20 mA loop gain (dB)")
+    if dropout_ma <= 0:
+        raise BenchError(f"pass current at the dropout point is {dropout_ma:.6g} mA")
+    return {
+        "DIVIDER_RATIO": loop["divider_ratio"],
+        "DIVIDER_RESISTANCE": loop["vout_0_v"] / (loop["divider_ua"] * 1e-6),
+        "LOOP_GAIN_DB": loop["loop_gain_0_db"],
+        "LOOP_GAIN_20MA_DB": loop["loop_gain_20_db"],
+        "POLE_HZ": loop["pole_0_hz"],
+        "POLE_20MA_HZ": loop["pole_20_hz"],
+        "OUTPUT_RESISTANCE": (loop["vout_0_v"] - loop["vout_20_v"]) / 20e-3,
+        "LINE_REGULATION": loop["line_0_mv_per_v"] * 1e-3,
+        "LINE_REGULATION_20MA": loop["line_20_mv_per_v"] * 1e-3,
+        "R_ON": DROPOUT_V / (dropout_ma * 1e-3),
+        "PG_DROP": loop["vin_0_v"] - loop["pg_0_v"],
+        "PG_DROP_20MA": loop["vin_20_v"] - loop["pg_20_v"],
+        "QUIESCENT_CURRENT": loop["iq_ua"] * 1e-6,
+    }
+
+
+def parameter_include(parameters):
+    lines = [f"    .{name}({value:.9g})" for name, value in parameters.items()]
+    return "// written by tb/model_bench.py\n" + ",\n".join(lines) + "\n"
+
+
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise BenchError(f"transistor limit current is {transistors:.6g} mA")
+    return abs(model - transistors) / transistors * 100
+
+
+def simulate_model(env, parameters):
+    with open(os.path.join(env["dir"], "model_params.svh"), "w") as out:
+        out.write(parameter_include(parameters))
+    binary = os.path.join(env["dir"], "model_limit.vvp")
+    run(["iverilog", "-g2012", "-DMODEL_PARAMS", "-I", env["dir"], "-o", binary,
+         os.path.join(ROOT, "model/ldo_model.sv"), os.path.join(ROOT, "tb/model_limit_tb.sv")],
+        os.path.join(env["dir"], "model_compile.log"), env["dir"])
+    output = run(["vvp", "-n", binary], os.path.join(env["dir"], "model_limit.log"), env["dir"])
+    return require(parse_figures(output), ["ilim_ma", "isc_ma"], "model limit test")
+
+
+def environment():
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "dir": "SIGNOFF_DIR", "dvdd": "SIGNOFF_DVDD"}
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)} (run through signoff)")
+    env = {key: os.environ[variable] for key, variable in names.items()}
+    for key in ("header", "netlist"):
+        if not os.path.isfile(env[key]):
+            raise BenchError(f"{names[key]} names no file: {env[key]}")
+    return env
+
+
+def main():
+    try:
+        env = environment()
+        supply = {"vdd": VIN, "dvdd": env["dvdd"]}
+
+        # blocks
+        regions = simulate("bench/model/limiter_regions.spice", "limiter_regions", env, supply)
+        require(regions, ["ilim_ma", "isc_ma"], "limiter regions")
+        limiter, notes = region_parameters(regions)
+        loop = require(simulate("bench/model/loop_gain.spice", "loop_gain", env, supply),
+                       ["vout_0_v", "vin_0_v", "pg_0_v", "iq_ua", "divider_ratio", "divider_ua",
+                        "loop_gain_0_db", "pole_0_hz", "vout_20_v", "vin_20_v", "pg_20_v",
+                        "loop_gain_20_db", "pole_20_hz", "line_0_mv_per_v", "line_20_mv_per_v"], "loop gain")
+        dropout = require(simulate("bench/blocks/core_pass.spice", "core_pass", env, {"vdd": VIN}),
+                          ["drop_current_ma"], "pass at the dropout point")
+        parameters = {**loop_parameters(loop, dropout["drop_current_ma"]), **limiter}
+        for note in notes:
+            print(f"model bench: {note}", file=sys.stderr)
+
+        # model and transistors on the limit test
+        model = simulate_model(env, parameters)
+        transistors = require(simulate("bench/limit.spice", "limit", env, supply), ["ilim_ma", "isc_ma"],
+                              "transistor limit test")
+    except (BenchError, OSError) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "ilim_error_pct": error_pct(model["ilim_ma"], transistors["ilim_ma"]),
+        "ilim_ma": model["ilim_ma"],
+        "isc_ma": model["isc_ma"],
+        "ilim_transistor_ma": transistors["ilim_ma"],
+        "isc_transistor_ma": transistors["isc_ma"],
+        "block_ilim_ma": regions["ilim_ma"],
+        "block_isc_ma": regions["isc_ma"],
+        "block_vtn_v": parameters["V_TN"],
+        "block_vtp_v": parameters["V_TP"],
+        "block_blank_us": parameters["BLANK_TIME"] * 1e6,
+        "block_loop_gain_db": loop["loop_gain_0_db"],
+        "block_loop_gain_20ma_db": loop["loop_gain_20_db"],
+        "block_pole_hz": loop["pole_0_hz"],
+        "block_pole_20ma_hz": loop["pole_20_hz"],
+        "block_output_resistance_ohm": parameters["OUTPUT_RESISTANCE"],
+        "block_line_regulation_mv_per_v": loop["line_0_mv_per_v"],
+        "block_line_regulation_20ma_mv_per_v": loop["line_20_mv_per_v"],
+        "block_ron_ohm": parameters["R_ON"],
+        "block_pg_drop_v": parameters["PG_DROP"],
+        "block_pg_drop_20ma_v": parameters["PG_DROP_20MA"],
+        "block_iq_ua": loop["iq_ua"],
+        "block_divider_ratio": loop["divider_ratio"],
+        "block_divider_kohm": parameters["DIVIDER_RESISTANCE"] / 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

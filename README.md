@@ -12,8 +12,10 @@ microamps through the ATEST pad.
 The whole regulator exists as transistors (xschem leaf cells and a SPICE level
 above them), and its loop core (amplifier, driver, limiter and pass array) is
 drawn in Magic, clean in DRC and LVS, and simulated from its extraction in
-every bench. The real-number model and the test controller are not written
-yet (see Open items).
+every bench. A real-number SystemVerilog model (model/ldo_model.sv) takes its
+parameters from block simulations at each corner, and the test controller
+(rtl/ldo_testctl.sv) on the DVDD rail goes through the stock OpenROAD flow for
+sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
 
 ## Block diagram
 
@@ -40,6 +42,8 @@ yet (see Open items).
 | ldo_testmux | xschem/ldo_testmux.sch | three 5 V transmission gates to ATEST, 1 Mohm in the FB and PG channels |
 | ldo_core | spice/ldo_core.spice, drawn by layout/ldo_core.tcl | the loop core: amplifier, driver, limiter and pass array |
 | ldo_analog | spice/ldo_analog.spice | the blocks connected, mode enables as DVDD-level inputs |
+| ldo_testctl | rtl/ldo_testctl.sv, flow/ | serial test controller on DVDD: 16-bit frame, key 0xA5C, one mode at a time |
+| ldo_model | model/ldo_model.sv | real-number model of the regulator for logic simulation |
 
 Ports of ldo_analog: VIN, VOUT, VSS, VREF (1.2 V), DVDD (1.62 to 1.98 V, a
 separate pin, held by the tester in the sense and pass-off modes), EN_FB,
@@ -108,12 +112,17 @@ doc/limit_mismatch.rst.
 
 ```
 make system     # the whole regulator at tt: start-up, load steps 0 to 20 mA, input steps; prints its figures
+make flow       # the controller through the OpenROAD flow, slow and fast corners, in build/flow
+make plots      # datasheet curves from the last sign-off run, in build/plots
 make test       # netlists, layouts and extraction, unit tests, scripted-schematic check,
                 # then signoff run signoff/ldo_core.toml and signoff/ldo.toml, and the open items
 ```
 
 `make limit-mismatch` runs the 30-sample limit record at five corners on the
-extracted core. `bash .ci/run` is what CI runs; it calls `make test`, and
+extracted core. `make model-foldback`, `make model-hiccup` and `make
+model-sweeps` run the records on the model (doc/model.rst). `make
+datasheet-table RUN=NAME` and `make datasheet-figures RUN=NAME` write the
+datasheet's table and curves from the last sign-off run. `bash .ci/run` is what CI runs; it calls `make test`, and
 took 1966 s on 8 cores for the run above, while other jobs shared the
 machine.
 
@@ -125,21 +134,22 @@ it, and judges each figure against the locked limits in
 signoff/ldo.limits.toml. Only its last line, SIGNOFF PASS, is signed off;
 `make test` runs it on signoff/ldo_core.toml and on signoff/ldo.toml, and
 each gives its own last line. SIGNOFF OPEN means every failing item stands in
-signoff/pending. Also needed: ngspice 45, xschem, Magic, GNU make, Python 3
-and the sky130A PDK under $PDK_ROOT, and for the layout picture a Python with
-the klayout module ($PYTHON_EXE).
+signoff/pending. Also needed: ngspice 45, xschem, Magic, Icarus Verilog 13,
+Yosys with read_slang, OpenROAD with its stock flow in $FLOW_HOME, GNU make,
+Python 3 with matplotlib (Debian's python3-matplotlib, which .ci/run installs
+when it is missing), the sky130A PDK under $PDK_ROOT, and for the layout
+picture a Python with the klayout module ($PYTHON_EXE).
 
 ## Open items
 
-signoff/pending holds every row not met and every part not built yet: the
-real-number model and its agreement row, the test controller with its bench,
-reset test and flow, the logic fault, the datasheet, the four rows on the
-output after a short or an overload is removed (three attempts recorded in
-doc/failures.rst), and the PSRR stretch row.
+signoff/pending holds every row not met: the four rows on the output after a
+short or an overload is removed (three attempts recorded in doc/failures.rst),
+and the PSRR stretch row, which gates nothing.
 
 ## Documents
 
 doc/design_review.rst holds the review findings and their coverage,
 doc/failures.rst the design failures met while building, doc/layout.rst the
-drawn loop core, doc/crossings.rst the corner crossings run outside CI, and
-doc/limit_mismatch.rst the limit mismatch record.
+drawn loop core, doc/crossings.rst the corner crossings run outside CI,
+doc/limit_mismatch.rst the limit mismatch record, doc/model.rst the
+real-number model and its records, and doc/datasheet.rst the datasheet.
