@@ -197,10 +197,12 @@ gate nothing.
 .. include:: datasheet_table.inc
 
 The tables are written by ``make datasheet-table RUN=NAME`` from the
-``values.csv`` of a sign-off run (``make test``). The real-number model and
-the controller are not built yet, so their rows are not measured. The
-test-mode rows were run on ``ldo_analog`` with the four mode enables driven
-at DVDD level through 1 kohm, without the controller.
+``values.csv`` of a sign-off run (``make test``). The analog test-mode rows
+were run on ``ldo_analog`` with the four mode enables driven at DVDD level
+through 1 kohm. The controller's rows come from its Icarus bench around the
+real-number model, its reset test and its OpenROAD flow at the slow and fast
+library corners (ss at 1.60 V and ff at 1.95 V, both at -40 C, with a 5 %
+derate), which cover the controller with no process corner of its own.
 
 Typical curves
 --------------

@@ -69,8 +69,9 @@ The picture is from the layout (build/layout/ldo_core.gds, `make layout-png`).
 ## Results
 
 Figures are from the CI run (`bash .ci/run` on a clean clone, `make test`) of
-commit f848894 "Limit mismatch record on the extracted core at five corners"
-on 2026-12-24. Each gives the worst of the five corners: tt (3.3 V, 27 C),
+commit d5fe8ae "Real-number model with parameters from block simulations,
+test controller ..." on 2026-12-24. Each gives the worst of the five corners:
+tt (3.3 V, 27 C),
 ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 105 C), ff_cold (3.6 V, -40 C), with
 resistors and capacitors high, and ff_hot (3.6 V, 105 C, low). Source says
 what was simulated: "extracted core" is the whole regulator with the loop core
@@ -95,18 +96,30 @@ test mux from their schematics; "drawn core" is the extracted loop core alone.
 | bias core current after 10 us and 10 ms ramps | at least 0.3 uA | 0.352 uA | ss_cold | extracted core | bench/bias_startup.spice |
 | pass current of the drawn core at the dropout point | at least 20 mA | 27.6 mA | ss_cold | drawn core | bench/blocks/core_pass.spice |
 | phase margin in FB and PG modes | at least 45 deg | 47.5 and 46.0 deg | ff_cold | extracted core | bench/stability.spice |
-| model against transistors | at most 10 % | not built | | | |
-| controller bench, reset test, flow | | not built | | | |
+| model against transistors, constant limit | at most 10 % | 0.010 % | ss_cold | model | tb/model_bench.py |
+| controller bench failures | 0 | 0 | tt | logic | tb/controller_bench.sh |
+| controller outputs unknown after reset | 0 | 0 | tt | logic | tb/controller_reset.sh |
+| controller route violations | 0 | 0 | tt | logic | flow/run.sh |
+| controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 14.66 and 0.30 ns | tt | logic | flow/run.sh |
 
 The project's own rows (blocks, review findings, test modes, supply order,
-sense mode, short release, drawn core) are in signoff/ldo.toml and
-signoff/ldo_core.toml. All are met in that run except the four rows on the
+sense mode, short release, drawn core, the model's own currents and region
+edges, the foldback curve's limit point) are in signoff/ldo.toml and
+signoff/ldo_core.toml. The model's own I_lim is 40.8 to 52.2 mA and its I_sc
+at least 15.6 mA. All are met in that run except the four rows on the
 output after a short or an overload is removed, which stand in the open items
 with their figures. The block benches of the amplifier, driver, pass array
 and limiter simulate the schematics of those leaves; every whole-circuit
 bench simulates the extracted core with the other blocks from their
 schematics. The 30-sample mismatch run of the limit bench is recorded in
 doc/limit_mismatch.rst.
+
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy,
+were all caught in that run: the short-circuit selection enabling three units
+(row short_circuit_ratio), the release switch stuck closed (limit_current, and
+model_limit_current through the model's parameters), the amplifier inputs
+swapped in the core's layout (LVS in signoff/ldo_core.toml), and the unlock
+key compared on the wrong bits (controller_bench).
 
 ## Commands
 
@@ -123,8 +136,8 @@ extracted core. `make model-foldback`, `make model-hiccup` and `make
 model-sweeps` run the records on the model (doc/model.rst). `make
 datasheet-table RUN=NAME` and `make datasheet-figures RUN=NAME` write the
 datasheet's table and curves from the last sign-off run. `bash .ci/run` is what CI runs; it calls `make test`, and
-took 1966 s on 8 cores for the run above, while other jobs shared the
-machine.
+took 1243 s on 8 cores for the run above. doc/datasheet.rst holds every row
+with its worst figure, corner, source and run, and the main curves.
 
 ## Required tools
 
