@@ -119,6 +119,17 @@ limit over the output capacitor times the loop's response, and the 2 % bound
 at 0.5 ms cannot be reached by the divider's discharge alone. The 2/1 clamp
 is kept, and the four release rows stand as missed in the open items.
 
+Supply rejection at 1 kHz below the stretch goal
+------------------------------------------------
+The stretch row ``psrr_1khz`` (at least 50 dB at 10 mA) reads 41.4 to
+47.0 dB over the five corners on the extracted core. At 1 kHz the rejection
+is set by the loop gain, which is already on its first slope there: the
+model bench measures 71 dB of DC loop gain with the dominant pole at 39 Hz at
+20 mA (tt), which leaves about 43 dB at 1 kHz. Another 7 to 9 dB at 1 kHz
+needs a crossover two to three times higher, near 500 kHz, where the pass
+gate's pole and the margin at ff_cold (46 degrees now) leave no room. No
+circuit change was tried for it, and the row gates nothing.
+
 Benches that measured the wrong thing
 -------------------------------------
 These were bench faults, not circuit faults, and are kept here because each
