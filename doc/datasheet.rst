@@ -254,6 +254,19 @@ Load steps of 0 to 20 mA and back, with 1 us edges, from
 because the divider's 8 uA is then the only current that discharges the
 1 uF.
 
+Layout
+------
+
+.. image:: ldo_core_layout.png
+   :width: 320
+
+The drawn loop core, 517 x 805 um, from its GDS (``make layout-png``): the
+limiter at the bottom, the amplifier with its 300 pF compensation capacitor
+above it, the driver at the top left and the pass array at the top right.
+The bias, divider, level shifters, DVDD detector, test mux and controller are
+not drawn. The drawn core is clean in the kit's DRC deck and in Magic's
+rules and matches its schematic in LVS (``signoff/ldo_core.toml``).
+
 Test modes
 ----------
 
