@@ -128,6 +128,7 @@ class Measurements(unittest.TestCase):
                 "finite": " time v(vout)\n 0 1\n 1 nan\n",
                 "truncated": " time v(vout)\n 0 1\n 1 2",
                 "order": " time v(vout)\n 1 1\n 0 2\n",
+                "stalled": " time v(vout)\n 1 1\n 1 2\n",
                 "short": " time v(vout)\n 0 1\n",
             }
             for name, text in cases.items():
@@ -137,6 +138,8 @@ class Measurements(unittest.TestCase):
                         plots.read_columns(path, names)
             path.write_text(" time v(vout)\n 0 1\n 1 2\n")
             self.assertEqual(plots.read_columns(path, names), [[0.0, 1.0], [1.0, 2.0]])
+            path.write_text(" time v(vout)\n 0 1\n 1 2\n 1 3\n 2 4\n")
+            self.assertEqual(plots.read_columns(path, names)[0], [0.0, 1.0, 1.0, 2.0])
             with self.assertRaises(plots.PlotError):
                 plots.read_columns(Path(folder) / "absent.txt", names)
 

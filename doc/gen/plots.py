@@ -72,9 +72,12 @@ def read_columns(path, names):
 
     if len(columns[0]) < 2:
         raise PlotError(f"{path}: fewer than two rows")
+    # ngspice prints the time to 11 digits, so steps near a breakpoint can repeat a value
     for number in range(1, len(columns[0])):
-        if columns[0][number] <= columns[0][number - 1]:
-            raise PlotError(f"{path}: line {number + 2}: {names[0]} not increasing")
+        if columns[0][number] < columns[0][number - 1]:
+            raise PlotError(f"{path}: line {number + 2}: {names[0]} decreasing")
+    if columns[0][-1] <= columns[0][0]:
+        raise PlotError(f"{path}: {names[0]} does not advance")
     return columns
 
 
