@@ -4,9 +4,9 @@ LDO 1.8 V micro-power regulator
 The regulator holds a 1.8 V always-on rail from a 2.3 to 3.6 V input with a
 1 uF capacitor off chip. An NMOS-input five-transistor amplifier compares the
 divided output (FB) with the 1.2 V reference and drives an NMOS common-source
-stage. Its load is a diode-connected finger of the PMOS pass array, so the
-pass current is N = 240 times the driver current and the pass gate (PG)
-swings from near VIN to near ground. A three-region foldback limiter in the
+stage. Its load is a diode-connected finger of the PMOS pass array of 240
+fingers, so the pass current follows the driver current at about that ratio
+and the pass gate (PG) swings from near VIN to near ground. A three-region foldback limiter in the
 source of the driver (node DSRC) caps the driver current, and with it the
 pass current. A transmission-gate mux routes FB, PG or DSRC to the ATEST pad,
 and a controller on the 1.8 V logic rail (DVDD) selects the test mode from a
@@ -93,10 +93,24 @@ Block diagram
    FB, PG, DSRC ──► ldo_testmux ──► ATEST
    RST_N, TM_CLK, TM_DIN, TM_CSN ──► ldo_ctrl (DVDD) ──► ldo_levelshift x4 ◄── ldo_dvdd_detect
 
-The limiter decides its region from VOUT. Below V_TN two of its six sink units
-carry the driver current (short circuit), from V_TN to VIN - abs(V_TP) all six
-carry it (constant limit, I_lim = 6 N I_unit), and above that a release switch
-bypasses the bank so that the pass array alone sets the current near dropout.
+The limiter decides its region from VOUT. Its sink bank has 720 equal
+fingers in six units: the short-circuit pair of 200 fingers (two units of
+100) and four units of 130. Below V_TN the pair alone carries the driver
+current (short circuit), from V_TN to VIN - abs(V_TP) the whole bank carries
+it (constant limit), and above that a release switch bypasses the bank so
+that the pass array alone sets the current near dropout. The two limits are
+
+.. code-block:: text
+
+   I_lim = N_lim I_bank
+   I_sc  = N_sc I_pair
+
+where I_bank is the current of the whole bank and I_pair that of the pair,
+each at the DSRC level of its region, and N_lim and N_sc are the pass-to-mirror
+current ratios of the pass array at 3.3 V input with the output at 1.4 V and
+at 0 V. The pass fingers have more drain voltage than the diode finger, so
+both ratios exceed the finger ratio of 240 (264 and 374 at tt), and I_sc over
+I_lim is near 0.39 rather than 200/720.
 Start-up blanking holds the constant limit for about 0.3 ms after the bias
 starts and after PASS_OFF or LSENSE is released, and repeats while VOUT stays
 below V_TN, so a current-sink load cannot hold the output in the short-circuit
@@ -393,11 +407,11 @@ reading measures:
    * - 1
      - 3.3 V
      - 0.3 V
-     - short-circuit pair, 2 I_unit
+     - short-circuit pair, I_pair
    * - 2
      - 3.3 V
      - 1.4 V
-     - all six units, 6 I_unit
+     - whole bank, I_bank
    * - 3
      - 2.3 V
      - 1.8 V
@@ -421,8 +435,9 @@ when:
 
 The readings of the lsense bench (each step held 2 ms and read over its last
 0.5 ms) are below. The constant limit follows from the step 2 reading as
-I_lim = 6 N I_unit with N = 240. That estimate and the row ``limit_current``
-come from different benches, so a tester limit on the step 2 reading must be
+I_lim = N_lim I_bank, with DSRC at the forced 1 V in place of its level in the
+limit region. That estimate and the row ``limit_current`` come from different
+benches, so a tester limit on the step 2 reading must be
 set from the readings below and not from the current limit alone.
 
 .. include:: datasheet_sense.inc

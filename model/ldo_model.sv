@@ -23,8 +23,8 @@ module ldo_model #(
     parameter real PG_DROP_20MA = 1.194,             // model.block_pg_drop_20ma_v
 
     // foldback limiter
-    parameter real I_LIMIT = 46.77e-3,               // model.block_ilim_ma (limit.ilim_ma)
-    parameter real I_SHORT = 18.50e-3,               // model.block_isc_ma (limit.isc_ma)
+    parameter real I_LIMIT = 47.82e-3,               // blk_limiter.i_bank_ua x blk_pass.mirror_ratio_limit
+    parameter real I_SHORT = 18.87e-3,               // blk_limiter.i_pair_ua x blk_pass.mirror_ratio_short
     parameter real V_TN = 0.855,                     // model.block_vtn_v
     parameter real V_TP = 0.853,                     // model.block_vtp_v
     parameter real BLANK_TIME = 304e-6,              // model.block_blank_us (blk_limiter.blank_power_us)

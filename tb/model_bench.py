@@ -22,9 +22,10 @@ class BenchError(Exception):
     pass
 
 
-def prepare_deck(text, header, netlist, params):
+def prepare_deck(text, header, netlist, params, leaf=False):
     """Deck text with the cells' own includes replaced by the corner's header and netlist, other
-    includes made absolute, and params set just before .control (the last .param wins in ngspice)."""
+    includes made absolute, and params set just before .control (the last .param wins in ngspice).
+    A leaf deck keeps its schematic netlists from build/netlist and gets the header alone."""
     lines = text.splitlines()
     if not lines:
         raise BenchError("empty deck")
@@ -34,12 +35,16 @@ def prepare_deck(text, header, netlist, params):
         match = INCLUDE_LINE.match(line)
         if match:
             path = match.group(1)
+            if path == "bench/leaves.spice" and leaf:
+                raise BenchError("a leaf deck includes the loop core")
             if path == "bench/leaves.spice" or path.startswith("build/netlist/"):
                 if not cells_included:
                     out.append(f".include {header}")
-                    out.append(f".include {netlist}")
+                    if not leaf:
+                        out.append(f".include {netlist}")
                     cells_included = True
-                continue
+                if not leaf:
+                    continue
             if not os.path.isabs(path):
                 line = f".include {os.path.join(ROOT, path)}"
         if line.strip().lower() == ".control":
@@ -96,9 +101,9 @@ def run(command, log_path, cwd):
     return result.stdout
 
 
-def simulate(deck, name, env, params):
+def simulate(deck, name, env, params, leaf=False):
     with open(os.path.join(ROOT, deck)) as source:
-        text = prepare_deck(source.read(), env["header"], env["netlist"], params)
+        text = prepare_deck(source.read(), env["header"], env["netlist"], params, leaf)
     path = os.path.join(env["dir"], f"{name}.spice")
     with open(path, "w") as out:
         out.write(text)
@@ -111,20 +116,38 @@ def in_range(value, low, high, what):
         raise BenchError(f"{what} = {value:.6g} is outside {low} to {high}, so the operating point is not trusted")
 
 
-def region_parameters(regions):
-    """Limiter parameters from the regions deck. A region whose current step is absent (no foldback,
-    no release) gets an edge that the model never reaches, and a note says so."""
+def positive(figures, names, source):
+    bad = [name for name in names if not figures[name] > 0]
+    if bad:
+        raise BenchError(f"{source}: {', '.join(f'{name} = {figures[name]:.6g}' for name in bad)} is not positive")
+
+
+def limit_parameters(bank, mirror):
+    """I_LIMIT and I_SHORT from the leaves: the limiter's bank current in each region with DSRC held
+    at that region's level, times the pass array's mirror ratio at that region's output and drive."""
+    positive(bank, ["i_bank_ua", "i_pair_ua"], "limiter bank")
+    positive(mirror, ["mirror_ratio_limit", "mirror_ratio_short"], "pass mirror")
+    return {
+        # blk_limiter.i_bank_ua x blk_pass.mirror_ratio_limit
+        "I_LIMIT": bank["i_bank_ua"] * 1e-6 * mirror["mirror_ratio_limit"],
+        # blk_limiter.i_pair_ua x blk_pass.mirror_ratio_short
+        "I_SHORT": bank["i_pair_ua"] * 1e-6 * mirror["mirror_ratio_short"],
+    }
+
+
+def region_parameters(regions, bank):
+    """Region edges and blanking from the regions deck. An edge that is absent gets a level that the
+    model never reaches, and a note says so; a short-circuit edge may be absent only where the
+    limiter's bank does not switch between the regions."""
     notes = []
-    limit, short = regions["ilim_ma"], regions["isc_ma"]
-    if limit <= 0 or short <= 0:
-        raise BenchError(f"region currents {limit:.6g} and {short:.6g} mA are not both positive")
     if "vtn_v" in regions:
         vtn = regions["vtn_v"]
-    elif limit > 1.2 * short:
-        raise BenchError("the short and limit currents differ but the edge between them was not found")
+    elif bank["i_bank_ua"] > 1.2 * bank["i_pair_ua"]:
+        raise BenchError("the bank switches between the regions but the loop core shows no edge between them")
     else:
         vtn = 0.0
-        notes.append(f"no short-circuit region: {short:.4g} mA at 0 V against {limit:.4g} mA at 1.4 V")
+        notes.append(f"no short-circuit region: the bank reads {bank['i_pair_ua']:.4g} uA at 0 V "
+                     f"against {bank['i_bank_ua']:.4g} uA at 1.4 V")
     if "vtp_v" in regions:
         vtp = regions["vtp_v"]
     else:
@@ -137,14 +160,8 @@ def region_parameters(regions):
     else:
         blank = 0.0
         notes.append("no start-up blanking seen")
-    parameters = {
-        "I_LIMIT": limit * 1e-3,
-        "I_SHORT": short * 1e-3,
-        "V_TN": vtn,
-        "V_TP": vtp,
-        "BLANK_TIME": blank * 1e-6,
-    }
-    return parameters, notes
+    # limiter_regions vtn_v, vtp_v and blank_us
+    return {"V_TN": vtn, "V_TP": vtp, "BLANK_TIME": blank * 1e-6}, notes
 
 
 def loop_parameters(loop, dropout_ma):
@@ -212,17 +229,24 @@ def main():
         env = environment()
         supply = {"vdd": VIN, "dvdd": env["dvdd"]}
 
-        # blocks
+        # limit currents from the leaves
+        bank = require(simulate("bench/blocks/limiter.spice", "limiter", env, supply, leaf=True),
+                       ["i_bank_ua", "i_pair_ua", "dsrc_limit_v", "dsrc_short_v"], "limiter leaf")
+        drive = {"vdd": VIN, "ilimit_drive": bank["i_bank_ua"] * 1e-6, "ishort_drive": bank["i_pair_ua"] * 1e-6}
+        mirror = require(simulate("bench/blocks/pass.spice", "pass", env, drive, leaf=True),
+                         ["mirror_ratio_limit", "mirror_ratio_short"], "pass leaf")
+        limits = limit_parameters(bank, mirror)
+
+        # region edges, loop and pass from the loop core
         regions = simulate("bench/model/limiter_regions.spice", "limiter_regions", env, supply)
-        require(regions, ["ilim_ma", "isc_ma"], "limiter regions")
-        limiter, notes = region_parameters(regions)
+        edges, notes = region_parameters(regions, bank)
         loop = require(simulate("bench/model/loop_gain.spice", "loop_gain", env, supply),
                        ["vout_0_v", "vin_0_v", "pg_0_v", "iq_ua", "divider_ratio", "divider_ua",
                         "loop_gain_0_db", "pole_0_hz", "vout_20_v", "vin_20_v", "pg_20_v",
                         "loop_gain_20_db", "pole_20_hz", "line_0_mv_per_v", "line_20_mv_per_v"], "loop gain")
         dropout = require(simulate("bench/blocks/core_pass.spice", "core_pass", env, {"vdd": VIN}),
                           ["drop_current_ma"], "pass at the dropout point")
-        parameters = {**loop_parameters(loop, dropout["drop_current_ma"]), **limiter}
+        parameters = {**loop_parameters(loop, dropout["drop_current_ma"]), **limits, **edges}
         for note in notes:
             print(f"model bench: {note}", file=sys.stderr)
 
@@ -240,8 +264,14 @@ def main():
         "isc_ma": model["isc_ma"],
         "ilim_transistor_ma": transistors["ilim_ma"],
         "isc_transistor_ma": transistors["isc_ma"],
-        "block_ilim_ma": regions["ilim_ma"],
-        "block_isc_ma": regions["isc_ma"],
+        "block_ilim_ma": parameters["I_LIMIT"] * 1e3,
+        "block_isc_ma": parameters["I_SHORT"] * 1e3,
+        "block_bank_ua": bank["i_bank_ua"],
+        "block_pair_ua": bank["i_pair_ua"],
+        "block_dsrc_limit_v": bank["dsrc_limit_v"],
+        "block_dsrc_short_v": bank["dsrc_short_v"],
+        "block_mirror_limit": mirror["mirror_ratio_limit"],
+        "block_mirror_short": mirror["mirror_ratio_short"],
         "block_vtn_v": parameters["V_TN"],
         "block_vtp_v": parameters["V_TP"],
         "block_blank_us": parameters["BLANK_TIME"] * 1e6,

@@ -159,7 +159,7 @@ class DatasheetTable(unittest.TestCase):
                                    ["--sense-out", str(sense)])
         self.assertEqual(result.returncode, 0, result.stderr)
         text = sense.read_text()
-        self.assertIn("   * - short-circuit pair (2 I_unit)\n     - 0.3 V\n     - 3.3 V\n"
+        self.assertIn("   * - short-circuit pair (I_pair)\n     - 0.3 V\n     - 3.3 V\n"
                       "     - 50\n     - 46\n     - 43\n     - 44\n     - 53\n", text)
 
     def test_sense_log_missing(self):

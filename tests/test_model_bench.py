@@ -10,7 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 import model_bench  # noqa: E402
 
-REGIONS = {"ilim_ma": 46.8, "isc_ma": 18.5, "vtn_v": 0.85, "vtp_v": 0.86, "blank_us": 300.0}
+REGIONS = {"vtn_v": 0.85, "vtp_v": 0.86, "blank_us": 300.0}
+BANK = {"i_bank_ua": 181.3, "i_pair_ua": 50.5}
+MIRROR = {"mirror_ratio_limit": 263.7, "mirror_ratio_short": 373.5}
 LOOP = {
     "vout_0_v": 1.804, "vin_0_v": 3.3, "pg_0_v": 2.6, "iq_ua": 14.2, "divider_ratio": 0.6667,
     "divider_ua": 8.0, "loop_gain_0_db": 70.0, "pole_0_hz": 1.3, "vout_20_v": 1.801, "vin_20_v": 3.298,
@@ -70,6 +72,19 @@ class Deck(unittest.TestCase):
         text = model_bench.prepare_deck(deck, "/h", "/n", {})
         self.assertEqual(text.count(".include"), 2)
 
+    def test_leaf_keeps_its_netlists(self):
+        deck = ("title\n.include build/netlist/ldo_bias.spice\n.include build/netlist/ldo_limiter.spice\n"
+                ".control\nop\n.endc\n.end\n")
+        lines = model_bench.prepare_deck(deck, "/h", "/n", {}, leaf=True).splitlines()
+        self.assertEqual(lines[1:4], [".include /h", f".include {ROOT / 'build/netlist/ldo_bias.spice'}",
+                                      f".include {ROOT / 'build/netlist/ldo_limiter.spice'}"])
+        self.assertNotIn(".include /n", lines)
+
+    def test_leaf_without_core(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.prepare_deck("title\n.include bench/leaves.spice\n.control\nop\n.endc\n", "/h", "/n", {},
+                                     leaf=True)
+
     def test_malformed(self):
         with self.assertRaises(model_bench.BenchError):
             model_bench.prepare_deck("title\n.include bench/leaves.spice\nop\n.end\n", "/h", "/n", {"vdd": 3.3})
@@ -80,17 +95,27 @@ class Deck(unittest.TestCase):
 
 
 class Parameters(unittest.TestCase):
+    def test_limits(self):
+        parameters = model_bench.limit_parameters(BANK, MIRROR)
+        self.assertAlmostEqual(parameters["I_LIMIT"], 181.3e-6 * 263.7)
+        self.assertAlmostEqual(parameters["I_SHORT"], 50.5e-6 * 373.5)
+
+    def test_limits_not_positive(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.limit_parameters({**BANK, "i_pair_ua": 0.0}, MIRROR)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.limit_parameters(BANK, {**MIRROR, "mirror_ratio_limit": -1.0})
+
     def test_regions(self):
-        parameters, notes = model_bench.region_parameters(REGIONS)
-        self.assertAlmostEqual(parameters["I_LIMIT"], 46.8e-3)
-        self.assertAlmostEqual(parameters["I_SHORT"], 18.5e-3)
+        parameters, notes = model_bench.region_parameters(REGIONS, BANK)
+        self.assertEqual(set(parameters), {"V_TN", "V_TP", "BLANK_TIME"})
         self.assertEqual((parameters["V_TN"], parameters["V_TP"]), (0.85, 0.86))
         self.assertAlmostEqual(parameters["BLANK_TIME"], 300e-6)
         self.assertEqual(notes, [])
 
     def test_absent_regions(self):
-        flat = {"ilim_ma": 146.6, "isc_ma": 166.3}
-        parameters, notes = model_bench.region_parameters(flat)
+        flat = {"i_bank_ua": 612.0, "i_pair_ua": 598.0}
+        parameters, notes = model_bench.region_parameters({}, flat)
         self.assertEqual((parameters["V_TN"], parameters["V_TP"], parameters["BLANK_TIME"]), (0.0, 0.0, 0.0))
         self.assertEqual(len(notes), 3)
 
@@ -98,11 +123,11 @@ class Parameters(unittest.TestCase):
         regions = dict(REGIONS)
         del regions["vtn_v"]
         with self.assertRaises(model_bench.BenchError):
-            model_bench.region_parameters(regions)
+            model_bench.region_parameters(regions, BANK)
 
     def test_blanking_into_window(self):
         with self.assertRaises(model_bench.BenchError):
-            model_bench.region_parameters({**REGIONS, "blank_us": 500.0})
+            model_bench.region_parameters({**REGIONS, "blank_us": 500.0}, BANK)
 
     def test_loop(self):
         parameters = model_bench.loop_parameters(LOOP, 45.0)

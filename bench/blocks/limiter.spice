@@ -4,6 +4,8 @@ foldback limiter block bench
 .param vdd=3.3 dvdd=1.8
 .param vlimit={min(1.4, vdd-1.3)}
 .param refstep=1
+.param tshort=70m vshort=0.3
+.param copy_r=1m hold_r=1T hold_short=1 hold_limit=1
 
 * supply, reference and bias (the VREF step falls in the second run only)
 Vsupply supply 0 PWL(0 0 10u {vdd})
@@ -20,12 +22,17 @@ Xlimiter vin_limiter 0 vout vref dsrc pb nb poff_h sense_h ldo_limiter
 * driver copy into DSRC through the degeneration resistor, sized as in ldo_driver
 Rgate vin gate 10k
 XMdriver vin gate source 0 sky130_fd_pr__nfet_g5v0d10v5 W=60 L=1 nf=4 ad=8.7 as=11.6 pd=64.64 ps=87.32 mult=1 m=1
-XRdegen dsrc_meter source 0 sky130_fd_pr__res_high_po_1p41 L=7.5 mult=1 m=1
+XRdegen copy source 0 sky130_fd_pr__res_high_po_1p41 L=7.5 mult=1 m=1
+Rcopy copy dsrc_meter {copy_r}
 Vdsrc dsrc_meter dsrc 0
 
+* DSRC hold for the bank currents, open until the held run swaps it for the driver copy
+Vhold hold 0 PWL(0 {hold_short} {tshort} {hold_short} {tshort+10n} {hold_limit})
+Rhold hold dsrc_meter {hold_r}
+
 * output: 70 ms shorted (blanking and its repeats), limit, release, normal, then 0.3 V for the sense mode
-Voutsrc vout_src 0 PWL(0 0.3 70m 0.3 70.00001m {vlimit} 70.4m {vlimit} 70.40001m {vdd-0.3} 70.6m {vdd-0.3}
-+ 70.60001m 1.8 72.6m 1.8 72.60001m 0.3)
+Voutsrc vout_src 0 PWL(0 {vshort} {tshort} {vshort} {tshort+10n} {vlimit} {tshort+0.4m} {vlimit}
++ {tshort+0.40001m} {vdd-0.3} {tshort+0.6m} {vdd-0.3} {tshort+0.60001m} 1.8 {tshort+2.6m} 1.8 {tshort+2.60001m} 0.3)
 Rout vout_src vout 10
 
 * mode inputs from level shifters, 1 kohm and 2 ns edges
@@ -39,32 +46,42 @@ set num_threads=1
 save i(Vdsrc) i(Vlimiter) v(vin) v(dsrc) v(sense_h) v(xlimiter.ref_top)
 tran 2u 73.6m
 
-* settled region currents, with the reference read through the two short-region units of 130 fingers
+* settled region currents, with the reference read through the short-circuit pair of 200 fingers
 let short = -1e30
 let limit = -1e30
 let release = -1e30
 let iq = -1e30
 let sense_short = -1e30
+let dsrc_short = -1e30
 let dsrc_limit = -1e30
 meas tran short avg i(Vdsrc) from=0.9m to=1m
+meas tran dsrc_short avg v(dsrc) from=0.9m to=1m
 meas tran limit avg i(Vdsrc) from=70.3m to=70.4m
 meas tran dsrc_limit avg v(dsrc) from=70.3m to=70.4m
 meas tran release avg i(Vdsrc) from=70.5m to=70.6m
 meas tran iq avg i(Vlimiter) from=72.4m to=72.6m
 meas tran sense_short avg i(Vdsrc) from=72.8m to=72.9m
-if short > -1e29 and limit > -1e29 and release > -1e29 and iq > -1e29 and sense_short > -1e29 and dsrc_limit > -1e29
+if short > -1e29 and limit > -1e29 and release > -1e29 and iq > -1e29 and sense_short > -1e29 and dsrc_short > -1e29 and dsrc_limit > -1e29
   let i_short_ua = short*1e6
   let i_limit_ua = limit*1e6
   let i_release_ua = release*1e6
   let short_ratio = short/limit
   let i_sense_short_ua = sense_short*1e6
-  let i_unit_ua = limit*1e6/6
+  let dsrc_short_v = dsrc_short
   let dsrc_limit_v = dsrc_limit
   let iq_ua = iq*1e6
-  let iref_ua = short*1e6/(2*130)
-  print i_short_ua i_limit_ua i_release_ua short_ratio i_sense_short_ua i_unit_ua dsrc_limit_v iq_ua iref_ua
+  let iref_ua = short*1e6/200
+  print i_short_ua i_limit_ua i_release_ua short_ratio i_sense_short_ua dsrc_short_v dsrc_limit_v iq_ua iref_ua
 else
   echo "limiter bench: a region measurement failed"
+end
+
+* held levels for the last run; a level not measured stays at 0 V, where the bank reads nothing
+set held_short = 0
+set held_limit = 0
+if dsrc_short > -1e29 and dsrc_limit > -1e29
+  set held_short = $&dsrc_short
+  set held_limit = $&dsrc_limit
 end
 
 * blanking ends where the current falls halfway from six units to two
@@ -128,6 +145,29 @@ if ref_peak > -1e29 and ref_low > -1e29 and ref_high > -1e29
   print ref_overshoot_pct ref_rise_us
 else
   echo "limiter bench: reference step measurement failed"
+end
+
+* bank currents with DSRC held from a source at the level of each region, the driver copy cut off:
+* the short-circuit pair with VOUT at 0 V before the first repeat, then all six units at the limit
+alterparam refstep=1
+alterparam tshort=1.2m
+alterparam vshort=0
+alterparam copy_r=1T
+alterparam hold_r=1m
+alterparam hold_short=$held_short
+alterparam hold_limit=$held_limit
+reset
+tran 1u 1.6m
+let bank_short = -1e30
+let bank_limit = -1e30
+meas tran bank_short avg i(Vdsrc) from=0.9m to=1m
+meas tran bank_limit avg i(Vdsrc) from=1.5m to=1.6m
+if bank_short > -1e29 and bank_limit > -1e29 and $held_short > 0 and $held_limit > 0
+  let i_pair_ua = bank_short*1e6
+  let i_bank_ua = bank_limit*1e6
+  print i_pair_ua i_bank_ua
+else
+  echo "limiter bench: held bank measurement failed"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-model parameters: foldback regions of the loop core, output held, amplifier driven to its top
+model parameters: foldback region edges of the loop core, output held, amplifier driven to its top
 .include bench/leaves.spice
 .param vdd=3.3
 
@@ -33,12 +33,10 @@ if short < 0 or limit < 0
   echo "error: region current not measured"
   quit 1
 end
-let ilim_ma = limit*1e3
-let isc_ma = short*1e3
-print ilim_ma isc_ma
 
 * region edges where the forced current crosses between the region levels; an edge that is not
-* crossed is left unprinted, and the bench decides whether the region is absent
+* crossed is left unprinted, and the bench decides whether the region is absent. The region
+* currents are the limit test's own, so they are never printed.
 let tn_level = (short + limit)/2
 let tp_level = 1.5*limit
 let blank_level = 2*short

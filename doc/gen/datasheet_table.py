@@ -13,8 +13,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.I | re.M)
 
 # sense-mode steps of bench/lsense.spice: figure, step, VOUT, VIN
-SENSE_STEPS = [("sense_short_ua", "short-circuit pair (2 I_unit)", "0.3 V", "3.3 V"),
-               ("sense_limit_ua", "all six units (6 I_unit)", "1.4 V", "3.3 V"),
+SENSE_STEPS = [("sense_short_ua", "short-circuit pair (I_pair)", "0.3 V", "3.3 V"),
+               ("sense_limit_ua", "whole bank (I_bank)", "1.4 V", "3.3 V"),
                ("sense_release_ua", "release switch", "1.8 V", "2.3 V"),
                ("pass_leak_ua", "pass leakage into VOUT, sense mode", "0 V", "3.3 V")]
 SENSE_LINE = re.compile(r"^(sense_short_ua|sense_limit_ua|sense_release_ua|pass_leak_ua) = (\S+)\s*$")
