@@ -110,7 +110,8 @@ each at the DSRC level of its region, and N_lim and N_sc are the pass-to-mirror
 current ratios of the pass array at 3.3 V input with the output at 1.4 V and
 at 0 V. The pass fingers have more drain voltage than the diode finger, so
 both ratios exceed the finger ratio of 240 (264 and 374 at tt), and I_sc over
-I_lim is near 0.39 rather than 200/720.
+I_lim is about 0.4 rather than 200/720 (0.28).
+
 Start-up blanking holds the constant limit for about 0.3 ms after the bias
 starts and after PASS_OFF or LSENSE is released, and repeats while VOUT stays
 below V_TN, so a current-sink load cannot hold the output in the short-circuit

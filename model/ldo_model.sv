@@ -40,7 +40,7 @@ module ldo_model #(
     parameter real R_TESTER = 100e6,
     parameter real C_ATEST = 22e-12,                 // 2 pF pad and 20 pF tester
     parameter real SENSE_FORCE = 1.0,                // tester level on ATEST in LSENSE
-    parameter real SENSE_GAIN = 264.0,               // limit.ilim_ma over lsense.sense_limit_ua
+    parameter real SENSE_GAIN = 269.9,               // I_LIMIT over lsense.sense_limit_ua
     parameter real SENSE_RATIO = 3.598,              // lsense.sense_ratio
     parameter real SENSE_RELEASE_RATIO = 14.0,       // lsense.release_over_limit
 
