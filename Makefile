@@ -13,7 +13,7 @@ GENERATED := ldo_bias ldo_limiter
 
 LAYOUTS := ldo_pass ldo_driver ldo_ota ldo_limiter ldo_core
 
-.PHONY: all netlist layout extract layout-png test unit schematics-check signoff system limit-mismatch flow plots datasheet-figures datasheet-table clean \
+.PHONY: all netlist layout extract layout-png test unit schematics-check signoff system limit-mismatch release-mismatch flow plots datasheet-figures datasheet-table clean \
 	model-foldback model-hiccup model-sweeps
 
 all: netlist layout extract
@@ -89,6 +89,16 @@ limit-mismatch: netlist extract
 	  signoff sim signoff/ldo.toml limit --corner $$corner --samples 30 --at vdd=3.3 --out build/limit_mismatch_$$corner | tee build/limit_mismatch_$$corner.txt || exit 1; \
 	done
 	python3 doc/gen/limit_mismatch_record.py build doc/limit_mismatch_samples.inc
+
+# 30-sample fixed-seed mismatch run of the quiescent and release benches at ff_hot on the extracted core,
+# written sample by sample with the rows each sample misses into doc/release_mismatch_samples.inc; a sample
+# that misses a row is recorded, a run that leaves no figure fails the record
+release-mismatch: netlist extract
+	@mkdir -p build
+	-signoff sim signoff/ldo.toml quiescent overload_release --corner ff_hot --samples 30 -j 8 \
+	  --out build/release_mismatch | tee build/release_mismatch.txt
+	python3 doc/gen/release_mismatch_record.py build/release_mismatch doc/release_mismatch_samples.inc \
+	  signoff/ldo.limits.toml signoff/ldo.toml
 
 # the test controller through the stock OpenROAD flow for sky130hd, slow and fast corners, in build/flow
 flow:

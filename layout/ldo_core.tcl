@@ -43,7 +43,7 @@ set ota_x 22.5
 set ota_y 286.1
 set top [expr {$ota_y + 425.1}]
 set gate_x [expr {$ota_x + 64.0}]
-set drv_y [expr {$top + 7.3}]
+set drv_y [expr {$top + 8.9}]
 set pass_x [expr {$ota_x + 494.7 - 88.64}]
 set pass_y [expr {$top + 5.6}]
 set right [expr {$ota_x + 494.7}]
@@ -52,12 +52,12 @@ set roof [expr {$top + 93.3}]
 place ldo_limiter $lim_x $lim_y
 place ldo_ota $ota_x $ota_y
 # turned so that its pins face down onto the amplifier output, GATE the last of them
-place ldo_driver [expr {$gate_x - 9.6}] $drv_y 90v
+place ldo_driver [expr {$gate_x - 10.3}] $drv_y 90v
 place ldo_pass $pass_x $pass_y
 
 # driver pins along its bottom edge
-set driver {GATE 9.6 VSS 8.2 VIN 7.5 PG 6.8 DSRC 5.4 PB 4.7 NB 4.0 POFF_H 1.9 SENSE_H 1.2}
-proc driver_x {net} {expr {$::gate_x - 9.6 + [dict get $::driver $net]}}
+set driver {GATE 10.3 VSS 8.9 VIN 8.2 PG 7.5 DSRC 6.1 PB 5.4 NB 4.7 POFF_H 3.3 SENSE_H 2.6 FB 1.9 VREF 1.2}
+proc driver_x {net} {expr {$::gate_x - 10.3 + [dict get $::driver $net]}}
 
 # limiter pins on its top edge (centre, width) and their columns beside the amplifier, in its own x
 set limiter {
@@ -112,8 +112,11 @@ set tracks {
     VOUT    metal1 4.9 0.4
     POFF_H  metal3 5.3 0.4
     SENSE_H metal3 6.1 0.4
+    FB      metal3 6.9 0.4
+    VREF    metal3 7.7 0.4
 }
 set ports {PG DSRC PB NB POFF_H SENSE_H}
+set fb_x 5.1
 set risers [dict create VOUT [expr {$pass_x - 6.5}] VIN [expr {$pass_x - 3.8}] PG [expr {$pass_x - 1.0}]]
 
 foreach {net layer height width} $tracks {
@@ -122,7 +125,9 @@ foreach {net layer height width} $tracks {
     set y2 [expr {$y + $width / 2}]
     set track($net) [list $layer $y1 $y2]
     set x1 0
-    if {$net ni $ports} {
+    if {$net eq "FB"} {
+        set x1 [expr {$fb_x - 0.2}]
+    } elseif {$net ni $ports} {
         set x1 [expr {[column_x $net] - [lindex [dict get $limiter $net] 1] / 2}]
     }
     if {[dict exists $risers $net]} {
@@ -176,6 +181,13 @@ foreach {net height} $ota_pins {
         via via2 [column_x $net] $y
     }
 }
+
+# FB up from the amplifier input to its driver track, between the VSS and VOUT columns
+set y [expr {$ota_y + [dict get $ota_pins FB]}]
+lassign $track(FB) layer y1 y2
+rect metal2 [expr {$fb_x - 0.2}] [expr {$y - 0.2}] [expr {$fb_x + 0.2}] $y2
+via via2 $fb_x $y
+via via2 $fb_x [expr {($y1 + $y2) / 2}]
 
 # VSS: the amplifier's bottom plate sheet, the limiter column and the left edge
 set vss_y1 [expr {$ota_y + 10.0}]

@@ -45,25 +45,49 @@ proc generate {type args} {
 }
 
 # device row below the channel: kind, w, l, nf, nets of the stripes, nets of the gates
-# Each pair (XM1_2, XM3_4, XM6_7, XM8_9) is one generated two-finger device, so the series or shared
-# node is the middle diffusion ("-", no drop). XR2 gives its length in the w column.
+# Each pair (XM1_2, XM3_4, XM6_7, XM8_9, XM17_18, XM27_28) is one generated two-finger device, so the series
+# or shared node is the middle diffusion ("-" where it has no other connection). XR2 gives its length in the
+# w column. The PMOS stay together under one nwell.
 set devices {
     XM14   nfet 2  1   1 {VSS GATE}         {DSRC}
     gap    1.5 0   0   0 {}                 {}
     XM1_2  pfet 10 2   2 {VIN - GATE}       {PB PB}
     XM12   pfet 4  0.5 1 {VIN PG}           {OFF_B}
-    XM10   pfet 1  0.5 1 {VIN OFF}          {OFF_B}
     XM6_7  pfet 1  0.5 2 {VIN - OFF_B}      {POFF_H SENSE_H}
+    XM15   pfet 2  2   1 {VIN AWREF}        {PB}
+    XM16   pfet 2  2   1 {VIN AWTAIL}       {PB}
+    XM17_18 pfet 4 1   2 {VSS AWTAIL AWMIR} {DSRC AWREF}
+    XM22   pfet 1  10  1 {VIN HOLD_B}       {PB}
+    XM24   pfet 1  10  1 {VIN HOLD_P}       {PB}
+    XM25   pfet 1  1   1 {HOLD_P BOOST_H}   {HOLD_B}
+    XM27_28 pfet 4 2   2 {DET_MIR VIN DET_OUT} {DET_MIR DET_MIR}
+    XM34   pfet 2  0.5 1 {VIN DET_H}        {DET_OUT}
+    XM37   pfet 2  2   1 {VIN DET_P}        {PB}
+    XM38   pfet 1  1   1 {DET_P DET_B}      {DET_H}
+    XM40   pfet 10 0.5 2 {VIN PG VIN}       {DET_B DET_B}
     gap    1.5 0   0   0 {}                 {}
     XM3_4  nfet 20 2   2 {DG - VSS}         {NB NB}
     XM5    nfet 15 1   4 {DS PG DS PG DS}   {DG DG DG DG}
     XR2    res  7.5 0  0 {DS DSRC}          {}
-    XM13   nfet 1  0.5 1 {VSS DG}           {OFF}
-    XM11   nfet 0.5 0.5 1 {VSS OFF}         {OFF_B}
+    XM13   nfet 1  0.5 1 {VSS DG}           {SENSE_H}
     XM8_9  nfet 0.5 0.5 2 {VSS OFF_B VSS}   {POFF_H SENSE_H}
+    XM19   nfet 1  2   1 {VSS AWMIR}        {AWMIR}
+    XM20   nfet 15 2   4 {VSS GATE VSS GATE VSS} {AWMIR AWMIR AWMIR AWMIR}
+    XM21   nfet 4  2   1 {VSS HOLD_B}       {AWMIR}
+    XM23   nfet 10 10  1 {VSS VSS}          {HOLD_B}
+    XM26   nfet 1  1   1 {VSS BOOST_H}      {HOLD_B}
+    XM29   nfet 25 8   1 {DET_TAIL DET_MIR} {VREF}
+    XM30   nfet 20 8   1 {DET_TAIL DET_OUT} {FB}
+    XM31   nfet 2  8   1 {VSS DET_TAIL}     {NB}
+    XM32   nfet 2  0.5 1 {DET_BOOST DET_TAIL} {BOOST_H}
+    XM33   nfet 20 2   4 {VSS DET_BOOST VSS DET_BOOST VSS} {NB NB NB NB}
+    XM35   nfet 1  1   1 {DET_N DET_H}      {DET_OUT}
+    XM36   nfet 2  2   1 {VSS DET_N}        {NB}
+    XM39   nfet 2  0.5 1 {VSS DET_B}        {DET_H}
 }
-set ports {VIN VSS GATE PG DSRC PB NB POFF_H SENSE_H}
-set tracks {GATE DG VSS VIN PG DS DSRC PB NB OFF_B OFF POFF_H SENSE_H}
+set ports {VIN VSS GATE PG DSRC PB NB POFF_H SENSE_H FB VREF}
+set tracks {AWREF AWTAIL AWMIR HOLD_B HOLD_P BOOST_H DET_MIR DET_OUT DET_TAIL DET_BOOST DET_H DET_N DET_P DET_B
+    GATE DG VSS VIN PG DS DSRC PB NB OFF_B POFF_H SENSE_H FB VREF}
 set drops {}
 
 # device row, tops at y = 0
@@ -142,25 +166,32 @@ foreach net $tracks {
     incr i
 }
 
-# R1: 28 segments of 50 um joined end to end, GATE on the first and DG on the last
-set r1 [generate res_high_po_0p35 l 50 nx 28 guard 1 hv_guard 1 viagb 100]
-lassign $r1 r1_cell x1 y1 r1_right y2
-set rx [expr {0.5 - $x1}]
-set ry [expr {$track_top + 1.4 - $y1}]
-place $r1_cell $rx $ry
-set bar_pitch 0.83
-for {set k 0} {$k < 27} {incr k} {
-    set xa [expr {$rx + ($k - 13.5) * $bar_pitch - 0.125}]
-    set xb [expr {$xa + $bar_pitch + 0.25}]
-    if {$k % 2 == 0} {
-        rect metal1 $xa [expr {$ry + 25.2}] $xb [expr {$ry + 26.8}]
-    } else {
-        rect metal1 $xa [expr {$ry - 26.8}] $xb [expr {$ry - 25.2}]
+# poly meander of nx segments of 50 um joined end to end, first and last net on the bottom ends
+proc meander {nx left first last} {
+    global track_top drops
+    lassign [generate res_high_po_0p35 l 50 nx $nx guard 1 hv_guard 1 viagb 100] cell x1 y1 right y2
+    set rx [expr {$left - $x1}]
+    set ry [expr {$track_top + 1.4 - $y1}]
+    place $cell $rx $ry
+    set bar_pitch 0.83
+    set half [expr {($nx - 1) / 2.0}]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set xa [expr {$rx + ($k - $half) * $bar_pitch - 0.125}]
+        set xb [expr {$xa + $bar_pitch + 0.25}]
+        if {$k % 2 == 0} {
+            rect metal1 $xa [expr {$ry + 25.2}] $xb [expr {$ry + 26.8}]
+        } else {
+            rect metal1 $xa [expr {$ry - 26.8}] $xb [expr {$ry - 25.2}]
+        }
     }
+    drop $first [expr {$rx - $half * $bar_pitch}] [expr {$ry - 26.3}]
+    drop $last [expr {$rx + $half * $bar_pitch}] [expr {$ry - 26.3}]
+    drop VSS [expr {$rx + $x1 + 0.54}] [expr {$ry + $y1 + 0.39 + 0.085}]
+    return [list $rx $right]
 }
-drop GATE [expr {$rx - 13.5 * $bar_pitch}] [expr {$ry - 26.3}]
-drop DG [expr {$rx + 13.5 * $bar_pitch}] [expr {$ry - 26.3}]
-drop VSS [expr {$rx + $x1 + 0.54}] [expr {$ry + $y1 + 0.39 + 0.085}]
+
+# R1 1400 um, GATE on the first segment and DG on the last
+lassign [meander 28 0.5 GATE DG] rx r1_right
 
 # C1: 2 x 2 units of 24 x 24 um, top plates (GATE) joined by met4 below, bottom plates (DG) by met3 between
 set c1 [generate cap_mim_m3_1 w 24 l 24 nx 2 ny 2]
@@ -179,11 +210,14 @@ rect metal3 [expr {$gx - 0.3}] [expr {$gy - 0.3}] [expr {$gx + 0.3}] [expr {$gy 
 rect via3 [expr {$gx - 0.16}] [expr {$gy - 0.16}] [expr {$gx + 0.16}] [expr {$gy + 0.16}]
 via2 $gx $gy
 lappend drops [list GATE $gx $gy]
-set dx [expr {$cx - 25.0}]
+set dx [expr {$cx - 24.0}]
 set dy [expr {$cy - 25.8}]
 rect metal3 [expr {$dx - 0.3}] [expr {$cy - 25.0}] [expr {$dx + 0.3}] [expr {$dy - 0.3}]
 via2 $dx $dy
 lappend drops [list DG $dx $dy]
+
+# R3 1100 um, the anti-windup reference, right of C1
+meander 22 [expr {$cx + $x2 + 1.5}] AWREF VSS
 
 # drops down or up to the tracks, tracks across
 foreach drop $drops {

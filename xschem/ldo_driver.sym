@@ -38,5 +38,11 @@ T {POFF_H} 65 16 0 1 0.2 0.2 {}
 B 5 87.5 57.5 92.5 62.5 {name=SENSE_H dir=in}
 L 4 70 60 90 60 {}
 T {SENSE_H} 65 56 0 1 0.2 0.2 {}
+B 5 -92.5 37.5 -87.5 42.5 {name=FB dir=in}
+L 4 -90 40 -70 40 {}
+T {FB} -65 36 0 0 0.2 0.2 {}
+B 5 -92.5 57.5 -87.5 62.5 {name=VREF dir=in}
+L 4 -90 60 -70 60 {}
+T {VREF} -65 56 0 0 0.2 0.2 {}
 T {@symname} -60 -120 0 0 0.25 0.25 {}
 T {@name} -60 105 0 0 0.2 0.2 {}

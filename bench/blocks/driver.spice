@@ -1,4 +1,4 @@
-gate driver block bench: level shift, drive into the pass array, pass-off
+gate driver block bench: level shift, drive into the pass array, PASS_OFF with the driver running
 .include build/netlist/ldo_bias.spice
 .include build/netlist/ldo_driver.spice
 .include build/netlist/ldo_pass.spice
@@ -11,8 +11,14 @@ xbias vin 0 pb nb ldo_bias
 * amplifier output from a source through the amplifier's output resistance
 Vgate gate_source 0 1.5
 Rgate gate_source gate 1meg
-xdrv vin 0 gate pg dsrc pb nb off off ldo_driver
+xdrv vin 0 gate pg dsrc pb nb off 0 fb vref ldo_driver
 Voff off 0 {offlevel*vdd}
+
+* detector inputs in regulation, FB at VREF
+Vreference refsource 0 1.2
+Rreference refsource vref 10k
+Vfeedback fbsource 0 1.2
+Rfeedback fbsource fb 150k
 
 * next stages: the pass array into a 1.8 V output, the bank as a released switch
 xpass vin pg vout ldo_pass

@@ -19,7 +19,7 @@ Vdrive drive 0 dc 0 ac 1
 Cinput inn 0 0.5p
 
 * next stage: the driver with its pass gate held near its no-load level
-xdrv vinl 0 out pg 0 pb nb off off ldo_driver
+xdrv vinl 0 out pg 0 pb nb off off inn inp ldo_driver
 Vpg pg 0 {vdd-0.7}
 Voff off 0 0
 
