@@ -157,9 +157,10 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
      - high
      - Power-up transient for the operating point with 5 us steps (was
        20 us); every case runs.
-     - ``phase_margin`` at ff_cold: 46.0 degrees, the least of the five
-       corners, met; ``fb_mode_phase_margin`` 47.5 and
-       ``pg_mode_phase_margin`` 46.0 degrees there, met.
+     - ``phase_margin`` at ff_cold: 55.0 degrees, met, and the least of the
+       five corners 54.2 (ss_hot, no load); ``fb_mode_phase_margin`` 56.4
+       and ``pg_mode_phase_margin`` 55.0 degrees at ff_cold, met (pair
+       60/6, R_z 1.05 Mohm, see the loop stability note).
    * - C3
      - Short-circuit ratio 0.491 at ff_cold with no mismatch.
      - medium
@@ -192,8 +193,8 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
      - C_ls 4.6 pF, so its pair sits near 25 kHz, a decade below the
        crossover; estimated wire loads until the core was drawn, now the
        extraction.
-     - ``phase_margin`` on the extracted core at all five corners, least
-       46.0 degrees (ff_cold), met.
+     - ``phase_margin`` and ``phase_margin_50`` on the extracted core at
+       all five corners, least 54.2 degrees (ss_hot, no load), met.
    * - C7
      - The limiter's reference loop had no row and its block bench an old
        driver.

@@ -79,9 +79,10 @@ With the level-shift bypass raised to 4.6 pF, the driver gate is tied to the
 amplifier output above 25 kHz, so the driver's gate capacitance loads the
 amplifier output through the zero resistor. The 20 mA margin at tt fell from
 55.6 to 46.8 degrees with the 90/1 driver and the estimated wire loads. The
-zero resistor is now 1.2 Mohm with 300 pF (same zero frequency, a fifth less
-mid-band gain and a quarter higher pole on the amplifier output), which gives
-58 degrees at tt with the 60/1 driver in the trimmed stability run.
+zero resistor was made 1.2 Mohm with 300 pF (same zero frequency, a fifth less
+mid-band gain and a quarter higher pole on the amplifier output), which gave
+58 degrees at tt with the 60/1 driver in the trimmed stability run. The
+present values are given in the loop stability note.
 
 No-load loop found off after the power-up transient
 ---------------------------------------------------

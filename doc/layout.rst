@@ -41,9 +41,9 @@ Cells
    * - ldo_ota
      - 494.7 x 425.7
      - 210,594
-     - pair (120/6) and load common-centroid A B B A with dummy gates at both
-       ends; tail of eight bias units side by side; R_z in 35 segments side
-       by side; C_c 165 MIM units of 30 x 30 um
+     - pair (60/6) and load common-centroid A B B A with dummy gates at both
+       ends; tail of eight bias units side by side; R_z in 35 segments of
+       30 um side by side; C_c 165 MIM units of 30 x 30 um
    * - ldo_limiter
      - 470 x 278
      - 130,694

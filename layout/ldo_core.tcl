@@ -158,7 +158,7 @@ foreach {net layer height width} $tracks {
 rect metal1 [expr {$ota_x + 10.0}] [expr {$top - 1.0}] [expr {$ota_x + 12.0}] [lindex $track(VIN) 1]
 
 # amplifier inputs and bias on its left edge
-set ota_pins {VREF 409.275 FB 393.725 NB 369.455}
+set ota_pins {VREF 405.525 FB 397.475 NB 369.455}
 foreach {net height} $ota_pins {
     set y [expr {$ota_y + $height}]
     set x [expr {$ota_x - 0.7}]

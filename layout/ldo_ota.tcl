@@ -53,6 +53,8 @@ set pitch_pair 6.29
 set pitch_tail 2.29
 set pitch_load 12.29
 set pitch_res 0.83
+set pair_half 3.75
+set res_length 30
 proc pair_x {j} {expr {$::xc + ($j - 9) * $::pitch_pair}}
 proc tail_x {j} {expr {$::xc + ($j - 4) * $::pitch_tail}}
 proc load_x {j} {expr {$::xc + ($j - 5) * $::pitch_load}}
@@ -62,10 +64,10 @@ proc res_x {k} {expr {$::xres + ($k - 17) * $::pitch_res}}
 # Drain metal covers only the middle of each drain strip, which keeps OUT and MIR
 # off the gates. A narrow top-plate contact keeps metal4 off most of each MIM plate,
 # where Magic would extract it as capacitance to the bottom plate.
-device pair nfet_g5v0d10v5 $xc $ypair w 15 l 6 nf 18 topc 1 botc 1 guard 1 viadrn 25
+device pair nfet_g5v0d10v5 $xc $ypair w [expr {2 * $pair_half}] l 6 nf 18 topc 1 botc 1 guard 1 viadrn 25
 device tail nfet_g5v0d10v5 $xc $ytail w 20 l 2 nf 8 topc 0 botc 1 guard 1
 device load pfet_g5v0d10v5 $xc $yload w 8 l 12 nf 10 topc 0 botc 1 guard 1 viadrn 40
-device zero res_high_po_0p35 $xres $yres l 34 nx 35
+device zero res_high_po_0p35 $xres $yres l $res_length nx 35
 # the abutment box of the array is its top right unit
 device comp cap_mim_m3_1 478.04 331.2 w 30 l 30 nx 15 ny 11 bconnect 0 ccov 10
 
@@ -77,16 +79,16 @@ rect metal2 [expr {[pair_x 2] - 0.15}] [expr {$ypair + 0.95}] [expr {[pair_x 16]
 rect metal3 [expr {[pair_x 6] - 0.2}] [expr {$ypair - 0.2}] [expr {[pair_x 12] + 0.2}] [expr {$ypair + 0.2}]
 rect metal2 [expr {[pair_x 0] - 0.15}] [expr {$ypair - 1.45}] [expr {[pair_x 18] + 0.15}] [expr {$ypair - 0.95}]
 
-foreach j {1 2 3 4 13 14 15 16} {stack [expr {[pair_x $j] + 3.145}] [expr {$ypair + 7.775}] 1 2}
-foreach j {5 6 7 8 9 10 11 12} {stack [expr {[pair_x $j] + 3.145}] [expr {$ypair - 7.775}] 1 2}
-rect metal2 0 [expr {$ypair + 7.575}] [expr {[pair_x 16] + 3.45}] [expr {$ypair + 7.975}]
-rect metal2 0 [expr {$ypair - 7.975}] [expr {[pair_x 12] + 3.45}] [expr {$ypair - 7.575}]
+foreach j {1 2 3 4 13 14 15 16} {stack [expr {[pair_x $j] + 3.145}] [expr {$ypair + $pair_half + 0.275}] 1 2}
+foreach j {5 6 7 8 9 10 11 12} {stack [expr {[pair_x $j] + 3.145}] [expr {$ypair - $pair_half - 0.275}] 1 2}
+rect metal2 0 [expr {$ypair + $pair_half + 0.075}] [expr {[pair_x 16] + 3.45}] [expr {$ypair + $pair_half + 0.475}]
+rect metal2 0 [expr {$ypair - $pair_half - 0.475}] [expr {[pair_x 12] + 3.45}] [expr {$ypair - $pair_half - 0.075}]
 
 # Dummy gates sit on TAIL with their own source and drain, so LVS drops them as shorted.
 foreach {j side} {0 1 18 -1} {
     set x [pair_x $j]
-    rect metal1 [expr {$x - 0.115}] $ypair [expr {$x + 0.115}] [expr {$ypair + 7.89}]
-    rect metal1 [expr {min($x, $x + $side * 0.65)}] [expr {$ypair + 7.4}] [expr {max($x, $x + $side * 0.65)}] [expr {$ypair + 7.89}]
+    rect metal1 [expr {$x - 0.115}] $ypair [expr {$x + 0.115}] [expr {$ypair + $pair_half + 0.39}]
+    rect metal1 [expr {min($x, $x + $side * 0.65)}] [expr {$ypair + $pair_half - 0.1}] [expr {max($x, $x + $side * 0.65)}] [expr {$ypair + $pair_half + 0.39}]
 }
 
 # tail, eight units
@@ -129,13 +131,13 @@ rect metal3 [expr {$xc - 0.2}] [expr {$ypair - 0.2}] [expr {$xc + 0.2}] $ytop
 
 # zero resistor, 35 segments of 34 um in series
 for {set k 0} {$k < 34} {incr k} {
-    set y [expr {$k % 2 ? $yres + 17.5 : $yres - 18.5}]
+    set y [expr {$k % 2 ? $yres + $res_length / 2.0 + 0.5 : $yres - $res_length / 2.0 - 1.5}]
     rect metal1 [expr {[res_x $k] - 0.125}] $y [expr {[res_x [expr {$k + 1}]] + 0.125}] [expr {$y + 1.0}]
 }
-stack [res_x 0] [expr {$yres + 18}] 1 3
-rect metal3 [expr {[res_x 0] - 0.2}] [expr {$yres + 17.65}] [expr {[res_x 0] + 0.2}] $ypair
-stack [res_x 34] [expr {$yres - 18}] 1 4
-rect metal4 [expr {[res_x 34] - 0.5}] 348.0 [expr {[res_x 34] + 0.5}] [expr {$yres - 17.65}]
+stack [res_x 0] [expr {$yres + $res_length / 2.0 + 1}] 1 3
+rect metal3 [expr {[res_x 0] - 0.2}] [expr {$yres + $res_length / 2.0 + 0.65}] [expr {[res_x 0] + 0.2}] $ypair
+stack [res_x 34] [expr {$yres - $res_length / 2.0 - 1}] 1 4
+rect metal4 [expr {[res_x 34] - 0.5}] 348.0 [expr {[res_x 34] + 0.5}] [expr {$yres - $res_length / 2.0 - 0.65}]
 
 # capacitor plates, bottom joined on metal3 and top on metal4
 rect metal3 0 0 494.7 346.4
@@ -152,8 +154,8 @@ foreach {y xring} [list $ytail [expr {$xc - 9.83}] $ypair [expr {$xc - 57.28}]] 
 # ports
 pin VIN 1 metal1 10.0 [expr {$yload + 5.0}] 12.0 $ytop
 pin VSS 2 metal3 0 170.0 1.5 172.0
-pin INP 3 metal2 0 [expr {$ypair + 7.575}] 1.0 [expr {$ypair + 7.975}]
-pin INN 4 metal2 0 [expr {$ypair - 7.975}] 1.0 [expr {$ypair - 7.575}]
+pin INP 3 metal2 0 [expr {$ypair + $pair_half + 0.075}] 1.0 [expr {$ypair + $pair_half + 0.475}]
+pin INN 4 metal2 0 [expr {$ypair - $pair_half - 0.475}] 1.0 [expr {$ypair - $pair_half - 0.075}]
 pin OUT 5 metal3 [expr {$xc - 0.2}] [expr {$ytop - 1.0}] [expr {$xc + 0.2}] $ytop
 pin NB 6 metal1 0 [expr {$ytail - 10.235}] 1.0 [expr {$ytail - 10.005}]
 

@@ -7,6 +7,10 @@ xbias VIN VSS PB NB ldo_bias
 xloop VIN VSS VREF FB VOUT PB NB POFF_H SENSE_H PG DSRC ldo_core
 xdiv VSENSE FB VSS ldo_divider
 
+* estimated wire and gate load of the overshoot detector and sink on FB and VREF
+Cwire_fb FB VSS 0.6p
+Cwire_vref VREF VSS 0.6p
+
 * mode enables, cleared while DVDD is absent
 xdet VIN VSS DVDD PB CLR_H ldo_dvdd_detect
 xshfb VIN VSS DVDD EN_FB CLR_H FB_H FB_B ldo_levelshift

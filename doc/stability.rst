@@ -1,0 +1,154 @@
+Loop stability
+==============
+
+The loop is compensated at the amplifier output. R_z (1.05 Mohm, 35
+segments of 30 um of res_high_po_0p35) in series with C_c (300 pF, 165 MIM
+units) to VSS sets a zero near 500 Hz. Above the zero the amplifier is a
+transconductance into R_z, about 30 dB of gain, and the 1 uF output
+capacitor sets the slope through the crossover. At no load the crossover sits
+at 0.4 to 0.7 kHz, just above the zero, and the margin follows from how far
+above it lies. At 20 mA the crossover is 130 to 185 kHz, and the margin is
+set by the phase lost above it.
+
+Phase lost at 20 mA
+-------------------
+
+At ff_cold, 20 mA and 10 mOhm the loop gain was taken apart node by node on
+the extracted core with the wiring estimate. Before this change, 35 degrees
+were lost in the amplifier at the 190 kHz crossover and 12 degrees on FB,
+and almost nothing in the level shift, the driver or the pass gate. Three
+causes share it:
+
+- the pole of R_z with the capacitance on the amplifier output, which
+  includes the driver gate, the level-shift network and the pair drains,
+  because C_ls ties the driver gate to the output above 25 kHz;
+- the gate-drain capacitance of the FB side of the pair, which feeds FB
+  forward into the output (a right-half-plane zero) and, multiplied by the
+  amplifier gain, loads FB behind the divider's 50 kohm;
+- the 0.6 pF wiring estimate on FB (below).
+
+The input pair is now 60/6 (was 120/6) and R_z is 1.05 Mohm (was 1.2 Mohm).
+The narrower pair halves the overlap capacitance and stays in weak
+inversion, so its transconductance and the DC gain hardly move. The shorter
+R_z lowers the 20 mA crossover, raises the output pole and lowers the Miller
+multiplication on FB together. It also raises the zero by 14 %, which costs
+about 5 degrees at no load, so R_z is cut no further: a lower value would
+move the least margin from full load to no load. The
+driver degeneration R_s buys margin too, but 2.4 kohm already costs 28 mV of
+dropout at ss_hot (264 mV against 236 mV) and 3.7 kohm reaches 382 mV.
+
+Wiring estimate on FB and VREF
+------------------------------
+
+The overshoot detector's gates (an nfet 20/8 um on FB and one of 25/8 um on
+VREF) and the overshoot sink cell will load FB and VREF. Until they are drawn,
+``ldo_analog_core`` carries 0.6 pF from FB to VSS and 0.6 pF from VREF to
+VSS, so every bench of the regulator sees them. They take 1.9 degrees at
+ff_cold, 20 mA, 10 mOhm. They must be removed once the detector and the sink
+are in the netlist, to avoid counting them twice.
+
+Margins on the extracted core
+-----------------------------
+
+All twelve cases of ``stability`` (loads 0 to 20 mA, 10 and 100 mOhm ESR),
+the FB mode at 3.0 and 3.6 V and the six PG mode cases (1 to 20 mA) were run
+at the five corners on the extraction of ``make extract``, with the wiring
+estimate. The rows ``phase_margin_50``, ``fb_mode_phase_margin_50`` and
+``pg_mode_phase_margin_50`` hold them at 50 degrees, beside the locked 45.
+
+.. list-table:: Least phase margin (deg) and the case that sets it
+   :header-rows: 1
+
+   * - Corner
+     - Normal
+     - Its case
+     - At 20 mA, 10 mOhm
+     - FB mode
+     - PG mode
+   * - tt
+     - 54.3
+     - no load, 0.62 kHz
+     - 60.6
+     - 53.7
+     - 59.4
+   * - ss_cold
+     - 60.7
+     - no load, 0.67 kHz
+     - 61.3
+     - 59.9
+     - 58.5
+   * - ss_hot
+     - 54.2
+     - no load, 0.40 kHz
+     - 63.5
+     - 54.0
+     - 61.7
+   * - ff_cold
+     - 55.0
+     - 20 mA, 10 mOhm, 182 kHz
+     - 55.0
+     - 56.4
+     - 55.0
+   * - ff_hot
+     - 54.5
+     - no load, 0.48 kHz
+     - 61.4
+     - 53.7
+     - 61.4
+
+The least margin before the change was 46.0 degrees at ff_cold, 20 mA,
+10 mOhm, without the wiring estimate, and 44.1 degrees with it. No-load margins were near 59 degrees at
+tt, ss_hot and ff_hot.
+
+Cost
+----
+
+The cell outlines do not change, and the supply current does not either.
+The figures below come from the block bench on the schematic and from the
+regulator benches on the extracted core, before and after, both with the
+wiring estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Before
+     - After
+   * - ldo_ota outline
+     - 494.7 x 425.7 um
+     - unchanged
+   * - pair gate area, R_z body
+     - 1,440 um2, 417 um2
+     - 720 um2, 368 um2
+   * - quiescent current, tt and ff_hot
+     - 14.2 and 17.5 uA
+     - 14.2 and 17.5 uA
+   * - amplifier DC gain, ss_hot
+     - 50.7 dB
+     - 50.5 dB
+   * - amplifier gain above the zero, ss_hot
+     - 31.4 dB
+     - 30.0 dB
+   * - supply rejection at 1 kHz, ss_hot
+     - 41.4 dB
+     - 40.6 dB
+   * - output noise, ss_hot
+     - 30.7 uVrms
+     - 32.3 uVrms
+   * - output error, 3 sigma of 30 samples, ff_cold
+     - 0.46 %
+     - 0.50 %
+   * - dropout, ss_hot
+     - 236 mV
+     - 238 mV
+   * - dip on the 0 to 20 mA step, tt and ff_cold
+     - 35.0 and 32.0 mV
+     - 36.5 and 32.0 mV
+   * - peak on the 20 to 0 mA step, tt and ff_cold
+     - 23.8 and 21.3 mV
+     - 27.0 and 23.3 mV
+
+The load steps are those of ``system`` (1 us edges), measured from the
+settled level before each step. The noise rises with the flicker noise of
+the smaller pair. The supply rejection at 1 kHz falls with the gain above
+the zero.

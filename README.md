@@ -32,7 +32,7 @@ sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
 | Cell | Source | Content |
 |---|---|---|
 | ldo_bias | xschem/ldo_bias.sch, written by xschem/gen/bias_cell.py | weak-inversion beta multiplier, 0.5 uA a branch at tt, DC start-up |
-| ldo_ota | xschem/ldo_ota.sch | NMOS-input 5T amplifier, 4 uA tail, R_z 1.2 Mohm and C_c 300 pF |
+| ldo_ota | xschem/ldo_ota.sch | NMOS-input 5T amplifier, 4 uA tail, R_z 1.05 Mohm and C_c 300 pF |
 | ldo_driver | xschem/ldo_driver.sch | PTAT level shift (R_ls 1.4 Mohm, C_ls 4.6 pF) between matched source and sink, NMOS driver 60/1 with R_s 2 kohm, windup clamp, pass-off switches |
 | ldo_pass | xschem/ldo_pass.sch | 240 fingers of 20 um at L = 0.5 um, mirror finger (N = 240), dummies |
 | ldo_divider | xschem/ldo_divider.sch | nine 25 kohm res_high_po units, 3 over 6 |
