@@ -162,6 +162,8 @@ of ``make extract``. Every case ran.
      - 52.7
      - 209
 
-The least margin over the locked corners and the crossings is that of
-ff_cold, 46.0 degrees at 20 mA with 10 mOhm, in CI.
+The least margin over the locked corners and the crossings was that of
+ff_cold, 46.0 degrees at 20 mA with 10 mOhm, in CI. The crossings have not
+been run again since the pair and R_z were changed (see the loop stability
+note), which raised the least margin at the locked corners to 54.2 degrees.
 
