@@ -27,6 +27,9 @@ Features
   sink bank on ATEST (LSENSE), and the pass device held off (PASS_OFF).
 - The mode enables are cleared while DVDD is absent, so the regulator starts
   and stays in normal operation in any supply order.
+- The output returns within 2 % by 0.5 ms after a short, an overload or
+  PASS_OFF ends at no load, with an overshoot detector, anti-windup and an
+  overshoot sink that are off in regulation.
 
 Pins
 ----
@@ -90,6 +93,7 @@ Block diagram
    FB ───►(-)       │                 │ DSRC                         │    └── load
               R_z + C_c (zero)        ▼                             ldo_divider ── FB
    ldo_bias ──► NB, PB        ldo_limiter (VOUT, VIN, VREF): six-unit bank, release switch, blanking
+   FB, VREF ──► ldo_discharge (VIN) ──► sink on VOUT        FB, VREF ──► detector in ldo_driver ──► PG
    FB, PG, DSRC ──► ldo_testmux ──► ATEST
    RST_N, TM_CLK, TM_DIN, TM_CSN ──► ldo_ctrl (DVDD) ──► ldo_levelshift x4 ◄── ldo_dvdd_detect
 
@@ -116,6 +120,19 @@ Start-up blanking holds the constant limit for about 0.3 ms after the bias
 starts and after PASS_OFF or LSENSE is released, and repeats while VOUT stays
 below V_TN, so a current-sink load cannot hold the output in the short-circuit
 region.
+
+Three parts bring the output back after a limit or after the pass has been
+held off, and all three are off in regulation. An overshoot detector in the
+driver compares FB with VREF and pulls PG to VIN once FB is about 1 % above
+VREF (0.7 % at -40 C to 1.1 % at 105 C), so the pass stops conducting before
+the constant limit has charged the output capacitor far. Its comparator runs
+on a small tail current and gets 2 uA more while the limit holds and for
+about 20 us after. Anti-windup in the driver holds the amplifier output, and
+with it C_c, near the level of the limit while the limiter takes the driver
+current and while PASS_OFF or LSENSE holds the pass off. An overshoot sink
+(ldo_discharge) draws at least 200 uA from VOUT once FB is more than 1.1 %
+above VREF and nothing in regulation, so the output returns within 2 % by
+0.5 ms at no load, where the divider's 8 uA alone would take milliseconds.
 
 Operating ranges
 ----------------

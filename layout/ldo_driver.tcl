@@ -78,7 +78,7 @@ set devices {
     XM26   nfet 1  1   1 {VSS BOOST_H}      {HOLD_B}
     XM29   nfet 25 8   1 {DET_TAIL DET_MIR} {VREF}
     XM30   nfet 20 8   1 {DET_TAIL DET_OUT} {FB}
-    XM31   nfet 2  8   1 {VSS DET_TAIL}     {NB}
+    XM31   nfet 10 2   1 {VSS DET_TAIL}     {NB}
     XM32   nfet 2  0.5 1 {DET_BOOST DET_TAIL} {BOOST_H}
     XM33   nfet 20 2   4 {VSS DET_BOOST VSS DET_BOOST VSS} {NB NB NB NB}
     XM35   nfet 1  1   1 {DET_N DET_H}      {DET_OUT}
@@ -86,7 +86,7 @@ set devices {
     XM39   nfet 2  0.5 1 {VSS DET_B}        {DET_H}
 }
 set ports {VIN VSS GATE PG DSRC PB NB POFF_H SENSE_H FB VREF}
-set tracks {AWREF AWTAIL AWMIR HOLD_B HOLD_P BOOST_H DET_MIR DET_OUT DET_TAIL DET_BOOST DET_H DET_N DET_P DET_B
+set tracks {DET_MIR AWREF AWTAIL AWMIR HOLD_B HOLD_P BOOST_H DET_TAIL DET_OUT DET_BOOST DET_H DET_N DET_P DET_B
     GATE DG VSS VIN PG DS DSRC PB NB OFF_B POFF_H SENSE_H FB VREF}
 set drops {}
 
