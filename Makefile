@@ -31,7 +31,7 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 extract: build/layout/ldo_core_merged.spice
 
 # one Magic run per drawn cell, in build/layout, where the script writes CELL.mag and CELL.gds
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; exit 1; }

@@ -10,6 +10,12 @@ from the kit's own Magic generators (``sky130_fd_pr__nfet_g5v0d10v5``,
 ``pfet_g5v0d10v5``, ``res_high_po_0p35``, ``res_high_po_1p41``,
 ``cap_mim_m3_1``).
 
+The five scripts share one file of drawing primitives, ``layout/draw.tcl``.
+The parent reads the position of every child pin it wires from the port
+label of the placed child, so a leaf can move a pin without a change to the
+parent, which holds only the floorplan, the track heights and the column
+positions.
+
 .. image:: ldo_core_layout.png
    :width: 320
 

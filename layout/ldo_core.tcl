@@ -1,24 +1,5 @@
-drc off
-units internal
-file delete -force ldo_core.mag ldo_core.gds
-load ldo_core
-cellname delete (UNNAMED)
-
-proc setbox {x1 y1 x2 y2} {
-    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {expr {round($v * 200)}}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# a leaf with its own origin at (x, y)
-proc place {cell x y {orient 0}} {
-    setbox $x $y $x $y
-    getcell $cell $orient child 0 0
-}
+source [file join [file dirname [info script]] draw.tcl]
+start ldo_core
 
 # vias are painted last, as a single square at (x, y) or as an array over a rectangle
 proc via {layer x y args} {
@@ -30,61 +11,51 @@ proc via {layer x y args} {
     lappend ::vias [list $layer $x $y {*}$args]
 }
 
-proc pin {name index layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
+proc middle {a b} {expr {($a + $b) / 2}}
 
 # floorplan: limiter at the bottom, amplifier above it, driver on the amplifier output, pass array top right
 set lim_x -2.0
 set lim_y 277.0
 set ota_x 22.5
 set ota_y 286.1
-set top [expr {$ota_y + 425.1}]
-set gate_x [expr {$ota_x + 64.0}]
+set limiter [place ldo_limiter $lim_x $lim_y]
+set ota [place ldo_ota $ota_x $ota_y]
+lassign [extent $ota] - - right top
+set lim_top [lindex [extent $limiter] 3]
 set drv_y [expr {$top + 8.9}]
-set pass_x [expr {$ota_x + 494.7 - 88.64}]
 set pass_y [expr {$top + 5.6}]
-set right [expr {$ota_x + 494.7}]
 set roof [expr {$top + 93.3}]
 
-place ldo_limiter $lim_x $lim_y
-place ldo_ota $ota_x $ota_y
-# turned so that its pins face down onto the amplifier output, GATE the last of them
-place ldo_driver [expr {$gate_x - 10.3}] $drv_y 90v
-place ldo_pass $pass_x $pass_y
+# turned so that its pins face down onto the amplifier output, GATE the last of them and right over OUT
+lassign [child_pin $ota OUT] gate_x1 - gate_x2 gate_y2
+set gate_x [middle $gate_x1 $gate_x2]
+set driver [place ldo_driver $gate_x $drv_y 90v]
+lassign [child_pin $driver GATE] x1 - x2
+shift $driver [expr {$gate_x - [middle $x1 $x2]}] 0
 
-# driver pins along its bottom edge
-set driver {GATE 10.3 VSS 8.9 VIN 8.2 PG 7.5 DSRC 6.1 PB 5.4 NB 4.7 POFF_H 3.3 SENSE_H 2.6 FB 1.9 VREF 1.2}
-proc driver_x {net} {expr {$::gate_x - 10.3 + [dict get $::driver $net]}}
+# pass array flush with the amplifier's right edge
+set pass [place ldo_pass $right $pass_y]
+shift $pass [expr {$right - [lindex [extent $pass] 2]}] 0
+set pass_x [lindex [extent $pass] 0]
 
-# limiter pins on its top edge (centre, width) and their columns beside the amplifier, in its own x
-set limiter {
-    VIN     {3.0 2.0 3.0}
-    VSS     {5.5 2.0 5.5}
-    VOUT    {7.15 0.4 8.0}
-    VREF    {7.95 0.4 10.0}
-    DSRC    {9.6 2.0 13.0}
-    PB      {11.25 0.4 16.0}
-    NB      {12.05 0.4 18.0}
-    POFF_H  {12.85 0.4 20.0}
-    SENSE_H {13.65 0.4 22.0}
+# limiter pins on its top edge (centre, width, bottom) and their columns beside the amplifier, in its own x
+set columns {VIN 3.0 VSS 5.5 VOUT 8.0 VREF 10.0 DSRC 13.0 PB 16.0 NB 18.0 POFF_H 20.0 SENSE_H 22.0}
+foreach {net column} $columns {
+    lassign [child_pin $limiter $net] x1 y1 x2
+    dict set lim_pins $net [list [middle $x1 $x2] [expr {$x2 - $x1}] $y1]
 }
-proc column_x {net} {expr {$::lim_x + [lindex [dict get $::limiter $net] 2]}}
+proc column_x {net} {expr {$::lim_x + [dict get $::columns $net]}}
 
 # The columns spread out on metal3 turns between limiter and amplifier, which keeps DSRC 1.8 um
 # from its neighbours over the full height. A turn sits above every pin whose column it crosses.
 set turns {SENSE_H POFF_H NB PB DSRC VREF VOUT}
 proc column {net y_end} {
-    global lim_x lim_y limiter turns
-    lassign [dict get $limiter $net] pin width
+    global lim_top lim_pins turns
+    lassign [dict get $lim_pins $net] x1 width y
     set half [expr {$width / 2}]
-    set x1 [expr {$lim_x + $pin}]
     set x2 [column_x $net]
-    set y [expr {$lim_y + 0.35}]
     if {$net in $turns} {
-        set turn [expr {$lim_y + 1.9 + 0.9 * [lsearch $turns $net]}]
+        set turn [expr {$lim_top + 0.9 * ([lsearch $turns $net] + 1)}]
         set h [expr {$width > 1.0 ? 0.3 : 0.2}]
         rect metal2 [expr {$x1 - $half}] $y [expr {$x1 + $half}] [expr {$turn + $h}]
         rect metal3 [expr {$x1 - $half}] [expr {$turn - $h}] [expr {$x2 + $half}] [expr {$turn + $h}]
@@ -98,7 +69,8 @@ proc column {net y_end} {
 }
 
 # GATE, straight up from the amplifier output into the driver
-rect metal3 [expr {$gate_x - 0.2}] [expr {$top - 0.5}] [expr {$gate_x + 0.2}] [expr {$drv_y + 0.5}]
+lassign [child_pin $driver GATE] - - - y2
+rect metal3 $gate_x1 [expr {$gate_y2 - 0.5}] $gate_x2 [expr {$y2 + 0.1}]
 
 # channel between amplifier and driver: net, layer, height above the amplifier, width.
 # Only the metal1 tracks cross GATE, the metal3 tracks stop at their driver pins.
@@ -124,22 +96,24 @@ foreach {net layer height width} $tracks {
     set y1 [expr {$y - $width / 2}]
     set y2 [expr {$y + $width / 2}]
     set track($net) [list $layer $y1 $y2]
+    set pin [child_pin $driver $net]
     set x1 0
     if {$net eq "FB"} {
         set x1 [expr {$fb_x - 0.2}]
     } elseif {$net ni $ports} {
-        set x1 [expr {[column_x $net] - [lindex [dict get $limiter $net] 1] / 2}]
+        set x1 [expr {[column_x $net] - [lindex [dict get $lim_pins $net] 1] / 2}]
     }
     if {[dict exists $risers $net]} {
         set x2 [expr {[dict get $risers $net] + 0.4}]
     } else {
-        set x2 [expr {[driver_x $net] + 0.2}]
+        set x2 [lindex $pin 2]
     }
     rect $layer $x1 $y1 $x2 $y2
 
-    if {[dict exists $driver $net]} {
-        set x [driver_x $net]
-        rect metal3 [expr {$x - 0.2}] [expr {$layer eq "metal3" ? $y1 : $y - 0.2}] [expr {$x + 0.2}] [expr {$drv_y + 0.5}]
+    if {[llength $pin]} {
+        lassign $pin px1 - px2 py2
+        set x [middle $px1 $px2]
+        rect metal3 $px1 [expr {$layer eq "metal3" ? $y1 : $y - 0.2}] $px2 [expr {$py2 + 0.1}]
         if {$layer eq "metal1"} {
             rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             via via2 $x $y
@@ -147,11 +121,11 @@ foreach {net layer height width} $tracks {
         }
     }
 
-    if {[dict exists $limiter $net]} {
+    if {[dict exists $lim_pins $net]} {
         column $net [expr {$y2 + 0.1}]
         set x [column_x $net]
         set cut [expr {$layer eq "metal3" ? "via2" : "via1"}]
-        if {[lindex [dict get $limiter $net] 1] > 1.0} {
+        if {[lindex [dict get $lim_pins $net] 1] > 1.0} {
             via $cut [expr {$x - 0.9}] [expr {$y1 + 0.1}] [expr {$x + 0.9}] [expr {$y2 - 0.1}]
         } else {
             via $cut $x $y
@@ -160,30 +134,32 @@ foreach {net layer height width} $tracks {
 }
 
 # amplifier supply from the VIN track
-rect metal1 [expr {$ota_x + 10.0}] [expr {$top - 1.0}] [expr {$ota_x + 12.0}] [lindex $track(VIN) 1]
+lassign [child_pin $ota VIN] x1 - x2 y2
+rect metal1 $x1 [expr {$y2 - 1.0}] $x2 [lindex $track(VIN) 1]
 
 # amplifier inputs and bias on its left edge
-set ota_pins {VREF 405.525 FB 397.475 NB 369.455}
-foreach {net height} $ota_pins {
-    set y [expr {$ota_y + $height}]
-    set x [expr {$ota_x - 0.7}]
+foreach {net pin} {VREF INP FB INN NB NB} {
+    lassign [child_pin $ota $pin] edge y1 - y2
+    set y [middle $y1 $y2]
+    set input_y($net) $y
+    set x [expr {$edge - 0.7}]
     rect metal3 [expr {$net eq "NB" ? [column_x NB] - 0.2 : 0}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$ota_x + 0.6}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$edge + 0.6}] [expr {$y + 0.2}]
     via via2 $x $y
     if {$net eq "NB"} {
-        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$ota_x + 0.6}] [expr {$y + 0.2}]
+        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$edge + 0.6}] [expr {$y + 0.2}]
         via via1 $x $y
     }
     if {$net eq "VREF"} {
         column VREF [expr {$y + 0.3}]
     }
-    if {[dict exists $limiter $net]} {
+    if {[dict exists $lim_pins $net]} {
         via via2 [column_x $net] $y
     }
 }
 
 # FB up from the amplifier input to its driver track, between the VSS and VOUT columns
-set y [expr {$ota_y + [dict get $ota_pins FB]}]
+set y $input_y(FB)
 lassign $track(FB) layer y1 y2
 rect metal2 [expr {$fb_x - 0.2}] [expr {$y - 0.2}] [expr {$fb_x + 0.2}] $y2
 via via2 $fb_x $y
@@ -201,11 +177,11 @@ via via2 [expr {$x - 0.9}] [expr {$vss_y1 + 0.1}] [expr {$x + 0.9}] [expr {$vss_
 # At 20 mA, with the three layers in parallel at 0.013 ohm/sq, the VIN bus (93.6 um wide, at most
 # 8.5 um long) drops 0.02 mV and the VOUT bus (26.7 um wide, fed along 88.6 of its 95.8 um) about
 # 0.5 mV, beside the 0.9 mV of the pass cell's own combs.
-set vin_y1 [expr {$pass_y + 79.16}]
+lassign [child_pin $pass VIN] - vin_y1 - vin_y2
+lassign [child_pin $pass VOUT] - vout_strap - vout_y2
 set vout_y1 [expr {$top - 34.7}]
-set vout_y2 [expr {$pass_y - 13.6}]
-set buses [list [list [expr {$pass_x - 5.0}] $vin_y1 $right $roof [expr {$pass_y + 83.16}] $roof] \
-    [list [expr {$pass_x - 7.2}] $vout_y1 $right $vout_y2 $vout_y1 [expr {$pass_y - 17.6}]]]
+set buses [list [list [expr {$pass_x - 5.0}] $vin_y1 $right $roof $vin_y2 $roof] \
+    [list [expr {$pass_x - 7.2}] $vout_y1 $right $vout_y2 $vout_y1 $vout_strap]]
 foreach bus $buses {
     lassign $bus x1 y1 x2 y2 v1 v2
     foreach layer {metal3 metal4 metal5} {
@@ -230,7 +206,8 @@ via via2 [expr {$x - 0.3}] [expr {$vin_y1 + 0.2}] [expr {$x + 0.3}] [expr {$roof
 
 lassign $track(PG) layer y1 y2
 set x [dict get $risers PG]
-rect metal2 [expr {$x - 0.3}] $y1 [expr {$pass_x + 0.6}] [expr {$pass_y + 12.7}]
+lassign [child_pin $pass PG] px1 py1 px2
+rect metal2 [expr {$x - 0.3}] $y1 [middle $px1 $px2] [expr {$py1 + 2.8}]
 via via1 $x [expr {($y1 + $y2) / 2}]
 
 foreach v $vias {
@@ -238,24 +215,20 @@ foreach v $vias {
 }
 
 # ports: signals on the left edge, VIN on the top edge, VOUT on the right edge
-set index 1
 foreach net {VIN VSS VREF FB VOUT PB NB POFF_H SENSE_H PG DSRC} {
     switch $net {
-        VIN {pin VIN $index metal5 [expr {$pass_x - 5.0}] [expr {$roof - 0.4}] $right $roof}
-        VOUT {pin VOUT $index metal5 [expr {$right - 0.4}] $vout_y1 $right $vout_y2}
-        VSS {pin VSS $index metal3 0 $vss_y1 1.0 $vss_y2}
+        VIN {pin VIN metal5 [expr {$pass_x - 5.0}] [expr {$roof - 0.4}] $right $roof}
+        VOUT {pin VOUT metal5 [expr {$right - 0.4}] $vout_y1 $right $vout_y2}
+        VSS {pin VSS metal3 0 $vss_y1 1.0 $vss_y2}
         VREF - FB {
-            set y [expr {$ota_y + [dict get $ota_pins $net]}]
-            pin $net $index metal3 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+            set y $input_y($net)
+            pin $net metal3 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
         }
         default {
             lassign $track($net) layer y1 y2
-            pin $net $index $layer 0 $y1 1.0 $y2
+            pin $net $layer 0 $y1 1.0 $y2
         }
     }
-    incr index
 }
 
-save ldo_core
-gds write ldo_core
-quit -noprompt
+finish ldo_core

@@ -1,31 +1,15 @@
-file delete -force ldo_driver.mag ldo_driver.gds
-load ldo_driver
-cellname delete (UNNAMED)
-
-proc area {x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
+start ldo_driver
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    cut via1 $x $y
 }
 
 proc via2 {x y} {
     rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc place {cell x y} {
-    area $x $y $x $y
-    getcell $cell child 0 0
+    cut via2 $x $y
 }
 
 # a met2 drop from a via at (x, y) to the channel track of net
@@ -33,15 +17,6 @@ proc drop {net x y} {
     global drops
     via1 $x $y
     lappend drops [list $net $x $y]
-}
-
-proc generate {type args} {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
-    load $cell
-    select top cell
-    set size [lmap v [box values] {expr {$v / 200.0}}]
-    load ldo_driver
-    return [list $cell {*}$size]
 }
 
 # device row below the channel: kind, w, l, nf, nets of the stripes, nets of the gates
@@ -207,7 +182,7 @@ rect metal4 [expr {$cx - 14.52}] [expr {$cy - 26.9}] [expr {$cx + 13.06}] [expr 
 set gx [expr {$cx - 14.26}]
 set gy [expr {$cy - 26.6}]
 rect metal3 [expr {$gx - 0.3}] [expr {$gy - 0.3}] [expr {$gx + 0.3}] [expr {$gy + 0.3}]
-rect via3 [expr {$gx - 0.16}] [expr {$gy - 0.16}] [expr {$gx + 0.16}] [expr {$gy + 0.16}]
+cut via3 $gx $gy
 via2 $gx $gy
 lappend drops [list GATE $gx $gy]
 set dx [expr {$cx - 24.0}]
@@ -235,14 +210,8 @@ foreach net $tracks {
 }
 
 # pins on met3 at the left edge
-set index 1
 foreach net $ports {
-    area 0 [expr {$track_y($net) - 0.2}] 0.4 [expr {$track_y($net) + 0.2}]
-    label $net c metal3
-    port make $index
-    incr index
+    pin $net metal3 0 [expr {$track_y($net) - 0.2}] 0.4 [expr {$track_y($net) + 0.2}]
 }
 
-writeall force
-gds write ldo_driver
-quit -noprompt
+finish ldo_driver

@@ -1,33 +1,5 @@
-units internal
-snap internal
-drc off
-
-# a stale ldo_limiter.mag in this folder would be loaded in place of a new cell
-file delete -force ldo_limiter.mag
-load ldo_limiter
-
-proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc cut {type x y} {
-    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $type]
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# place a kit device with its origin (the guard ring centre) at x y
-proc device {name kind x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$args
-    select cell $name
-    set bbox [cellname list property [instance list celldef $name] FIXED_BBOX]
-    box values [expr {-[lindex $bbox 0]}] [expr {-[lindex $bbox 1]}] [expr {-[lindex $bbox 0]}] [expr {-[lindex $bbox 1]}]
-    move to [um $x] [um $y]
-    select clear
-}
+source [file join [file dirname [info script]] draw.tcl]
+start ldo_limiter
 
 # a stub is m1 from a device terminal to the m2 track of its net in a channel
 proc stub {channel x y net} {
@@ -339,16 +311,11 @@ foreach net $ports {
     lappend reach($net) 0.6
     cut via1 $spine($net) 0.6
     set w [expr {$net in $wide ? 2.0 : 0.4}]
-    rect m2 [expr {$spine($net) - $w / 2}] 0.35 [expr {$spine($net) + $w / 2}] 1.0
-    label $net n m2
-    port make
+    pin $net m2 [expr {$spine($net) - $w / 2}] 0.35 [expr {$spine($net) + $w / 2}] 1.0 n
 }
 foreach net [array names spine] {
     set w [expr {$net in $wide ? 2.0 : 0.3}]
     rect m1 [expr {$spine($net) - $w / 2}] [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.16}] [expr {$spine($net) + $w / 2}] [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.16}]
 }
 
-save ldo_limiter
-writeall force
-gds write ldo_limiter
-quit -noprompt
+finish ldo_limiter

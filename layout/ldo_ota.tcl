@@ -1,11 +1,5 @@
-drc off
-units internal
-cellname rename (UNNAMED) ldo_ota
-
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {expr {round($v * 200)}}]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
+start ldo_ota
 
 proc pad {layer x y hw hh} {
     rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
@@ -14,31 +8,12 @@ proc pad {layer x y hw hh} {
 # metal pads and vias from metal$first up to metal$last
 proc stack {x y first last} {
     set size {1 {0.15 0.3} 2 {0.15 0.3} 3 {0.2 0.35} 4 {0.2 0.35}}
-    set cut {1 {via1 0.13} 2 {via2 0.14} 3 {via3 0.16}}
     for {set level $first} {$level <= $last} {incr level} {
         pad metal$level $x $y {*}[dict get $size $level]
     }
     for {set level $first} {$level < $last} {incr level} {
-        lassign [dict get $cut $level] layer half
-        pad $layer $x $y $half $half
+        cut via$level $x $y
     }
-}
-
-# the generator puts a new cell at the box, so it is moved afterwards by its abutment box
-proc device {name type x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-    lassign [instance list abutment $name] x1 y1 x2 y2
-    select clear
-    select cell $name
-    move e [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]i
-    move n [expr {round($y * 200 - ($y1 + $y2) / 2.0)}]i
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
 }
 
 # floorplan
@@ -68,8 +43,8 @@ device pair nfet_g5v0d10v5 $xc $ypair w [expr {2 * $pair_half}] l 6 nf 18 topc 1
 device tail nfet_g5v0d10v5 $xc $ytail w 20 l 2 nf 8 topc 0 botc 1 guard 1
 device load pfet_g5v0d10v5 $xc $yload w 8 l 12 nf 10 topc 0 botc 1 guard 1 viadrn 40
 device zero res_high_po_0p35 $xres $yres l $res_length nx 35
-# the abutment box of the array is its top right unit
-device comp cap_mim_m3_1 478.04 331.2 w 30 l 30 nx 15 ny 11 bconnect 0 ccov 10
+# the array centred on the bottom plate sheet
+device comp cap_mim_m3_1 247.35 173.2 w 30 l 30 nx 15 ny 11 bconnect 0 ccov 10
 
 # input pair, A B B A in four-finger units
 foreach j {2 4 14 16} {stack [pair_x $j] [expr {$ypair + 1.2}] 1 2}
@@ -152,13 +127,11 @@ foreach {y xring} [list $ytail [expr {$xc - 9.83}] $ypair [expr {$xc - 57.28}]] 
 }
 
 # ports
-pin VIN 1 metal1 10.0 [expr {$yload + 5.0}] 12.0 $ytop
-pin VSS 2 metal3 0 170.0 1.5 172.0
-pin INP 3 metal2 0 [expr {$ypair + $pair_half + 0.075}] 1.0 [expr {$ypair + $pair_half + 0.475}]
-pin INN 4 metal2 0 [expr {$ypair - $pair_half - 0.475}] 1.0 [expr {$ypair - $pair_half - 0.075}]
-pin OUT 5 metal3 [expr {$xc - 0.2}] [expr {$ytop - 1.0}] [expr {$xc + 0.2}] $ytop
-pin NB 6 metal1 0 [expr {$ytail - 10.235}] 1.0 [expr {$ytail - 10.005}]
+pin VIN metal1 10.0 [expr {$yload + 5.0}] 12.0 $ytop
+pin VSS metal3 0 170.0 1.5 172.0
+pin INP metal2 0 [expr {$ypair + $pair_half + 0.075}] 1.0 [expr {$ypair + $pair_half + 0.475}]
+pin INN metal2 0 [expr {$ypair - $pair_half - 0.475}] 1.0 [expr {$ypair - $pair_half - 0.075}]
+pin OUT metal3 [expr {$xc - 0.2}] [expr {$ytop - 1.0}] [expr {$xc + 0.2}] $ytop
+pin NB metal1 0 [expr {$ytail - 10.235}] 1.0 [expr {$ytail - 10.005}]
 
-writeall force
-gds write ldo_ota
-quit -noprompt
+finish ldo_ota

@@ -1,23 +1,9 @@
-file delete -force ldo_pass.mag ldo_pass.gds
-load ldo_pass
-cellname delete (UNNAMED)
-
-proc area {x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
+start ldo_pass
 
 # one 20/0.5 finger, gate contact on top (up) or on bottom (down)
-set finger(up) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
-    w 20 l 0.5 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
-set finger(down) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
-    w 20 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1]
-load ldo_pass
+set finger(up) [lindex [generate pfet_g5v0d10v5 w 20 l 0.5 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1] 0]
+set finger(down) [lindex [generate pfet_g5v0d10v5 w 20 l 0.5 nf 1 m 1 guard 0 topc 0 botc 1 full_metal 1] 0]
 
 # array grid
 set pitch 1.40
@@ -51,8 +37,7 @@ foreach row $rows {
     lassign $row yc d
     for {set s 0} {$s < $slots} {incr s} {
         if {[list $r $s] eq $empty} continue
-        area [slot_x $s] $yc [slot_x $s] $yc
-        getcell $finger([expr {$d > 0 ? "up" : "down"}]) child 0 0
+        place $finger([expr {$d > 0 ? "up" : "down"}]) [slot_x $s] $yc
     }
     incr r
 }
@@ -219,16 +204,8 @@ foreach row $rows {
 }
 
 # pins
-area $xl $vin_bottom $xr [expr {$vin_bottom + $spine}]
-label VIN c metal5
-port make 1
-area 0 [lindex $pg_lines 0] 1.2 [lindex $pg_lines end]
-label PG c metal2
-port make 2
-area $xl [expr {$vout_top - $spine}] $xr $vout_top
-label VOUT c metal5
-port make 3
+pin VIN metal5 $xl $vin_bottom $xr [expr {$vin_bottom + $spine}]
+pin PG metal2 0 [lindex $pg_lines 0] 1.2 [lindex $pg_lines end]
+pin VOUT metal5 $xl [expr {$vout_top - $spine}] $xr $vout_top
 
-writeall force
-gds write ldo_pass
-quit -noprompt
+finish ldo_pass
