@@ -22,7 +22,7 @@ proc drop {net x y} {
 # device row below the channel: kind, w, l, nf, nets of the stripes, nets of the gates
 # Each pair (XM1_2, XM3_4, XM6_7, XM8_9, XM17_18, XM27_28) is one generated two-finger device, so the series
 # or shared node is the middle diffusion ("-" where it has no other connection). XR2 gives its length in the
-# w column. The PMOS stay together under one nwell.
+# w column. The PMOS stay together under one nwell, and the detector's devices meet at the gap.
 set devices {
     XM14   nfet 2  1   1 {VSS GATE}         {DSRC}
     gap    1.5 0   0   0 {}                 {}
@@ -41,6 +41,14 @@ set devices {
     XM38   pfet 1  1   1 {DET_P DET_B}      {DET_H}
     XM40   pfet 10 0.5 2 {VIN PG VIN}       {DET_B DET_B}
     gap    1.5 0   0   0 {}                 {}
+    XM39   nfet 2  0.5 1 {VSS DET_B}        {DET_H}
+    XM35   nfet 1  1   1 {DET_N DET_H}      {DET_OUT}
+    XM36   nfet 2  2   1 {VSS DET_N}        {NB}
+    XM30   nfet 20 8   1 {DET_TAIL DET_OUT} {FB}
+    XM29   nfet 25 8   1 {DET_TAIL DET_MIR} {VREF}
+    XM31   nfet 10 2   1 {VSS DET_TAIL}     {NB}
+    XM32   nfet 2  0.5 1 {DET_BOOST DET_TAIL} {BOOST_H}
+    XM33   nfet 20 2   4 {VSS DET_BOOST VSS DET_BOOST VSS} {NB NB NB NB}
     XM3_4  nfet 20 2   2 {DG - VSS}         {NB NB}
     XM5    nfet 15 1   4 {DS PG DS PG DS}   {DG DG DG DG}
     XR2    res  7.5 0  0 {DS DSRC}          {}
@@ -51,14 +59,6 @@ set devices {
     XM21   nfet 4  2   1 {VSS HOLD_B}       {AWMIR}
     XM23   nfet 10 10  1 {VSS VSS}          {HOLD_B}
     XM26   nfet 1  1   1 {VSS BOOST_H}      {HOLD_B}
-    XM29   nfet 25 8   1 {DET_TAIL DET_MIR} {VREF}
-    XM30   nfet 20 8   1 {DET_TAIL DET_OUT} {FB}
-    XM31   nfet 10 2   1 {VSS DET_TAIL}     {NB}
-    XM32   nfet 2  0.5 1 {DET_BOOST DET_TAIL} {BOOST_H}
-    XM33   nfet 20 2   4 {VSS DET_BOOST VSS DET_BOOST VSS} {NB NB NB NB}
-    XM35   nfet 1  1   1 {DET_N DET_H}      {DET_OUT}
-    XM36   nfet 2  2   1 {VSS DET_N}        {NB}
-    XM39   nfet 2  0.5 1 {VSS DET_B}        {DET_H}
 }
 set ports {VIN VSS GATE PG DSRC PB NB POFF_H SENSE_H FB VREF}
 set tracks {DET_MIR AWREF AWTAIL AWMIR HOLD_B HOLD_P BOOST_H DET_TAIL DET_OUT DET_BOOST DET_H DET_N DET_P DET_B
