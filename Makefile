@@ -6,10 +6,10 @@ PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-CELLS := ldo_bias ldo_ota ldo_driver ldo_pass ldo_divider ldo_limiter ldo_levelshift ldo_dvdd_detect ldo_testmux
+CELLS := ldo_bias ldo_ota ldo_driver ldo_pass ldo_divider ldo_limiter ldo_levelshift ldo_dvdd_detect ldo_testmux ldo_discharge
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/ldo_core.spice
 CORE := ldo_ota ldo_driver ldo_pass ldo_limiter
-GENERATED := ldo_bias ldo_limiter
+GENERATED := ldo_bias ldo_limiter ldo_discharge
 
 LAYOUTS := ldo_pass ldo_driver ldo_ota ldo_limiter ldo_core
 
@@ -55,6 +55,7 @@ schematics-check:
 	@rm -rf build/gen && mkdir -p build/gen
 	python3 xschem/gen/bias_cell.py 1390 build/gen
 	python3 xschem/gen/limiter_cell.py out=build/gen
+	python3 xschem/gen/discharge_cell.py out=build/gen
 	@for cell in $(GENERATED); do \
 	  for view in sch sym; do \
 	    cmp -s build/gen/$$cell.$$view xschem/$$cell.$$view || { echo "xschem/$$cell.$$view differs from its script's output"; exit 1; }; \

@@ -37,6 +37,7 @@ sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
 | ldo_pass | xschem/ldo_pass.sch | 240 fingers of 20 um at L = 0.5 um, mirror finger (N = 240), dummies |
 | ldo_divider | xschem/ldo_divider.sch | nine 25 kohm res_high_po units, 3 over 6 |
 | ldo_limiter | xschem/ldo_limiter.sch, written by xschem/gen/limiter_cell.py | region sense, six-unit bank switched at the drains (short-circuit pair of 200 of 720 fingers), release switch, flat reference (VREF over 4.8 Mohm), start-up blanking and a repeat timer from the bias |
+| ldo_discharge | xschem/ldo_discharge.sch, written by xschem/gen/discharge_cell.py | overshoot sink: comparator of FB against VREF with a resistor-ratio trip about 1 % above VREF, 0.5 to 2.8 mA from VOUT above it, OFF_H to hold it off, under 0.3 uA from VIN (doc/discharge.rst) |
 | ldo_levelshift | xschem/ldo_levelshift.sch | DVDD to VIN latch shifter with clear |
 | ldo_dvdd_detect | xschem/ldo_dvdd_detect.sch | clears the shifters while DVDD is absent |
 | ldo_testmux | xschem/ldo_testmux.sch | three 5 V transmission gates to ATEST, 1 Mohm in the FB and PG channels |
