@@ -21,7 +21,7 @@ Vlow low 0 0
 Rensense low en_sense 1k
 Rpassoff low pass_off 1k
 .csparam pgmode_flag={pgmode}
-xdut vin vout 0 vref dvdd en_fb en_pg en_sense pass_off atest vsense ldo_analog_core
+xdut vin vout 0 vref dvdd en_fb en_pg en_sense pass_off atest vsense vout ldo_analog_core
 * sink load, collapsing below 50 mV as an electronic load does, so no operating point has VOUT negative
 Bload vout 0 i = {iload}*tanh(max(v(vout), 0)/50m)
 

@@ -118,7 +118,42 @@ An ideal clamp at 0.15 V on DSRC (a behavioural source, tt only, not a
 design) still left 2.0 % after an overload. The peak is set by the constant
 limit over the output capacitor times the loop's response, and the 2 % bound
 at 0.5 ms cannot be reached by the divider's discharge alone. The 2/1 clamp
-is kept, and the four release rows stand as missed in the open items.
+was kept in the first release, and the four release rows stood as missed.
+
+The second release replaces the clamp with three parts that are off in
+regulation: an overshoot detector in the driver that pulls PG to VIN about
+1 % above VREF, anti-windup that holds the amplifier output near the limit
+level while the limit holds and while the pass is held off, and the overshoot
+sink ldo_discharge. On the extracted core at ff_hot the peak after a short
+fell from 3.7 % to 1.9 % and the output 0.5 ms later from 3.5 % to 1.1 %
+(``signoff sim`` of overload_release at the five corners). The figures of
+every corner are in the README's table.
+
+Detector too slow with the loop railed outside the limit
+-------------------------------------------------------
+At ss_cold (2.3 V input) the 27 ohm overload holds the output at 1.48 V, above
+VIN less one PMOS threshold, so the limiter has released its bank and the
+pass alone sets the current. The anti-windup then sees no limit and the
+detector gets no boost. On a tail of about 12 nA it pulled PG up 10 us after
+the crossing, and the peak reached 2.49 % on the schematic and 2.55 % on the
+extracted core against the detector's 2.5 % budget. The detector's output
+moves by the integral of a small differential current, so its delay goes with
+the square root of its node capacitance over the pair's transconductance. The
+tail is now 0.5 uA (M31 20/2) and the detector's devices are drawn together at
+the gap between the PMOS and NMOS groups, which shortens its tracks. The peak
+is 2.50 % at ss_cold on the extracted core, for 0.66 uA more supply current
+at ff_hot than the 12 nA tail.
+
+Detector tripping in regulation under mismatch
+----------------------------------------------
+The first 30-sample run of ``make release-mismatch`` at ff_hot put the
+quiescent current of six samples between 20.1 and 145 uA, with the output
+held 0.1 to 0.3 % high. In those samples the detector sat at its trip in
+regulation and its PG pull-up fought the driver. The detector's current
+mirror (PMOS 4/2, 8 um2 each) is the smallest matched pair in it and was
+taken as the cause, against a trip only about 0.7 % above the no-load output. The mirror is now 10/10, and the
+quiescent current of the 30 samples at ff_hot lies between 17.5 and 20.4 uA
+(``signoff sim`` of quiescent with 30 samples), the spread of the bias alone.
 
 Supply rejection at 1 kHz below the stretch goal
 ------------------------------------------------

@@ -35,7 +35,7 @@ set devices {
     XM22   pfet 1  10  1 {VIN HOLD_B}       {PB}
     XM24   pfet 1  10  1 {VIN HOLD_P}       {PB}
     XM25   pfet 1  1   1 {HOLD_P BOOST_H}   {HOLD_B}
-    XM27_28 pfet 4 2   2 {DET_MIR VIN DET_OUT} {DET_MIR DET_MIR}
+    XM27_28 pfet 10 10 2 {DET_MIR VIN DET_OUT} {DET_MIR DET_MIR}
     XM34   pfet 2  0.5 1 {VIN DET_H}        {DET_OUT}
     XM37   pfet 2  2   1 {VIN DET_P}        {PB}
     XM38   pfet 1  1   1 {DET_P DET_B}      {DET_H}
@@ -46,7 +46,7 @@ set devices {
     XM36   nfet 2  2   1 {VSS DET_N}        {NB}
     XM30   nfet 20 8   1 {DET_TAIL DET_OUT} {FB}
     XM29   nfet 25 8   1 {DET_TAIL DET_MIR} {VREF}
-    XM31   nfet 10 2   1 {VSS DET_TAIL}     {NB}
+    XM31   nfet 20 2   1 {VSS DET_TAIL}     {NB}
     XM32   nfet 2  0.5 1 {DET_BOOST DET_TAIL} {BOOST_H}
     XM33   nfet 20 2   4 {VSS DET_BOOST VSS DET_BOOST VSS} {NB NB NB NB}
     XM3_4  nfet 20 2   2 {DG - VSS}         {NB NB}

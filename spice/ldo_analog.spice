@@ -1,4 +1,4 @@
-.subckt ldo_analog_core VIN VOUT VSS VREF DVDD EN_FB EN_PG EN_SENSE PASS_OFF ATEST VSENSE
+.subckt ldo_analog_core VIN VOUT VSS VREF DVDD EN_FB EN_PG EN_SENSE PASS_OFF ATEST VSENSE VSINK
 
 * bias
 xbias VIN VSS PB NB ldo_bias
@@ -7,9 +7,8 @@ xbias VIN VSS PB NB ldo_bias
 xloop VIN VSS VREF FB VOUT PB NB POFF_H SENSE_H PG DSRC ldo_core
 xdiv VSENSE FB VSS ldo_divider
 
-* estimated wire and gate load of the overshoot detector and sink on FB and VREF
-Cwire_fb FB VSS 0.6p
-Cwire_vref VREF VSS 0.6p
+* overshoot sink on VOUT, held off in LSENSE where the tester forces VOUT
+xsink VIN VSS VSINK FB VREF NB SENSE_H ldo_discharge
 
 * mode enables, cleared while DVDD is absent
 xdet VIN VSS DVDD PB CLR_H ldo_dvdd_detect
@@ -23,7 +22,8 @@ xmux VIN VSS FB PG DSRC ATEST FB_H FB_B PGSEL_H PGSEL_B SENSE_H SENSE_B ldo_test
 
 .ends ldo_analog_core
 
-* the divider senses VOUT at the pass array; the stability bench opens this join for its probe
+* the divider and the sink join VOUT at the pass array; the stability bench opens the divider's join for
+* its probe, and the sink bench reads the sink current at its own
 .subckt ldo_analog VIN VOUT VSS VREF DVDD EN_FB EN_PG EN_SENSE PASS_OFF ATEST
-xcore VIN VOUT VSS VREF DVDD EN_FB EN_PG EN_SENSE PASS_OFF ATEST VOUT ldo_analog_core
+xcore VIN VOUT VSS VREF DVDD EN_FB EN_PG EN_SENSE PASS_OFF ATEST VOUT VOUT ldo_analog_core
 .ends ldo_analog

@@ -165,12 +165,12 @@ C {lab_pin.sym} 1420 460 0 1 {name=l250 lab=VSS}
 C {lab_pin.sym} 1420 430 0 1 {name=l251 lab=VSS}
 T {M21 empties HOLD_B while the anti-windup acts, M22 refills the 0.3 pF of M23 in about 20 us} 1200 550 0 0 0.3 0.3 {}
 T {overshoot detector: FB against VREF} 2100 -600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -500 0 0 {name=M27 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -500 0 0 {name=M27 W=10 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 -530 0 1 {name=l252 lab=VIN}
 C {lab_pin.sym} 2080 -500 0 0 {name=l253 lab=DET_MIR}
 C {lab_pin.sym} 2120 -470 0 1 {name=l254 lab=DET_MIR}
 C {lab_pin.sym} 2120 -500 0 1 {name=l255 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2260 -500 0 0 {name=M28 W=4 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2260 -500 0 0 {name=M28 W=10 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2280 -530 0 1 {name=l256 lab=VIN}
 C {lab_pin.sym} 2240 -500 0 0 {name=l257 lab=DET_MIR}
 C {lab_pin.sym} 2280 -470 0 1 {name=l258 lab=DET_OUT}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 2280 -390 0 1 {name=l264 lab=DET_OUT}
 C {lab_pin.sym} 2240 -360 0 0 {name=l265 lab=FB}
 C {lab_pin.sym} 2280 -330 0 1 {name=l266 lab=DET_TAIL}
 C {lab_pin.sym} 2280 -360 0 1 {name=l267 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -220 0 0 {name=M31 W=10 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -220 0 0 {name=M31 W=20 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 -250 0 1 {name=l268 lab=DET_TAIL}
 C {lab_pin.sym} 2080 -220 0 0 {name=l269 lab=NB}
 C {lab_pin.sym} 2120 -190 0 1 {name=l270 lab=VSS}
@@ -201,8 +201,8 @@ C {lab_pin.sym} 2240 -80 0 0 {name=l277 lab=NB}
 C {lab_pin.sym} 2280 -50 0 1 {name=l278 lab=VSS}
 C {lab_pin.sym} 2280 -80 0 1 {name=l279 lab=VSS}
 T {M30 a fifth narrower than M29: trips 0.7 % above VREF at -40 C, 1.1 % at 105 C (PTAT)} 2100 40 0 0 0.3 0.3 {}
-T {M31 0.25 uA answers within a microsecond with the loop railed outside the limit, M33 adds 2 uA while BOOST_H is high} 2100 70 0 0 0.3 0.3 {}
-T {long pair: 3 sigma offset under 0.25 %, a few tens of fF on FB and VREF} 2100 100 0 0 0.3 0.3 {}
+T {M31 0.5 uA answers within a microsecond with the loop railed outside the limit, M33 adds 2 uA while BOOST_H is high} 2100 70 0 0 0.3 0.3 {}
+T {long pair and 10/10 mirror keep the trip above the no-load output level in mismatch} 2100 100 0 0 0.3 0.3 {}
 T {squaring and pass gate pull-up} 2700 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -500 0 0 {name=M34 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2720 -530 0 1 {name=l280 lab=VIN}
