@@ -219,3 +219,97 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
      - ``startup`` prints the final output; the limit bench forces VOUT
        only from 0.2 ms, after the input is up.
      - ``startup_level`` 1.797 V at least (ss_hot), met.
+
+Review of the drawn core and of the plan for the second release
+---------------------------------------------------------------
+
+Findings E1, E2 and E4 come from a review of the drawn core, the model and
+the controller on the extracted core at five corners, and P1 to P4 from a
+review of the plan for the second release. E3, the controller's power-on
+clear, is not built yet and stands in the open items. Figures in the last
+column are from the extracted loop core at the five corners, with the sink
+from its schematic, in the CI run named in the README; the mismatch figures
+are from the release mismatch record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - E1
+     - After a short or an overload ends at no load the output peaked 3.7
+       to 4.1 % high at ff_hot and was still 3.5 to 3.9 % high 0.5 ms
+       later, discharged only by the divider.
+     - high
+     - Overshoot detector in the driver pulling PG to VIN about 1 % above
+       VREF, anti-windup on the amplifier output, and the overshoot sink
+       ldo_discharge; all three off in regulation.
+     - ``short_removed_peak`` 1.87 %, ``short_removed_settling`` 1.09 %,
+       ``overload_removed_peak`` 2.496 % (ss_cold),
+       ``overload_removed_settling`` 0.95 %, met at all five corners;
+       ``sink_off_no_load`` and ``sink_off_1ma`` 0.16 nA at most, met.
+       Planted fault ``detector_inputs_swapped`` caught by
+       ``short_removed_settling``.
+   * - E2
+     - The model's limit current was taken from a deck that is the limit
+       test itself, so its agreement row could not fail.
+     - medium
+     - I_LIMIT and I_SHORT from the limiter and pass leaf benches (bank and
+       pair currents at held DSRC levels, mirror ratios at 1.4 V and 0 V
+       out); the region deck gives edges and blanking only.
+     - ``model_agreement`` 2.2 to 2.3 % at the five corners, met against
+       10 %; the model fault is still caught by ``model_limit_current``.
+       The parameter path is in the model notes.
+   * - E4
+     - One degree of phase margin left at ff_cold, 20 mA, 10 mOhm on the
+       extracted core (46.0 degrees against 45).
+     - medium
+     - Amplifier pair 60/6 (was 120/6) and R_z 1.05 Mohm (was 1.2 Mohm),
+       see the loop stability note.
+     - ``phase_margin_50``, ``fb_mode_phase_margin_50`` and
+       ``pg_mode_phase_margin_50``: least 52.2 degrees (ff_cold), met at
+       all five corners with the detector drawn and the sink in the netlist.
+   * - P1
+     - At the highest limit the output rises about 54 mV/us, so each
+       microsecond before the pass stops costs 3 %.
+     - high
+     - Detector with a 0.5 uA tail and 2 uA more while the limit holds and
+       about 20 us after; anti-windup holds the amplifier output near the
+       limit level.
+     - ``short_removed_peak_budget`` and ``overload_removed_peak_budget``
+       (2.5 %): 1.87 % and 2.496 % (ss_cold), met. The plan's timings are
+       not reached: at ff_hot after an overload the detector pulled PG
+       within 0.4 V of VIN 0.85 us after FB passed 1 %, and 1.7 us after
+       VOUT crossed 1.8 V, against 0.5 and 0.7 us (one run with 50 ns steps
+       at ff_hot process and temperature and 3.3 V input, on an earlier
+       detector with a 12 nA tail and a 4/2 mirror). The peak budget they serve is met.
+   * - P2
+     - The datasheet's limit equations assumed six equal units, while the
+       bank is a pair of 200 fingers and four units of 130.
+     - high
+     - I_lim = N_lim I_bank and I_sc = N_sc I_pair, each current from the
+       limiter leaf bench.
+     - ``model_agreement`` as E2; the datasheet gives the bank as built.
+   * - P3
+     - Holding the pass off winds the amplifier up, so the output overshoots
+       when PASS_OFF is released.
+     - medium
+     - The anti-windup also acts while PASS_OFF or LSENSE holds the pass
+       off.
+     - ``pass_off_removed_peak`` 0.74 % and ``pass_off_removed_settling``
+       0.69 % (ff_hot), met at all five corners. TSD_TEST is not built.
+   * - P4
+     - The sink's trip, window and offset had to fit between the no-load
+       output (0.37 % high at ff_hot) and the 2 % settling bound.
+     - medium
+     - Trip near 1 % (0.93 to 1.05 % over the corners), window under
+       0.003 %, sigma 0.071 % of offset at ff_hot.
+     - ``sink_trip``, ``sink_window``, ``sink_trip_mismatch``,
+       ``sink_current_trip``, ``sink_current_high``, ``sink_current_off``,
+       ``sink_supply_current``, met. The release mismatch record (30
+       samples at ff_hot): every sample meets the release rows; four draw
+       20.33 to 20.81 uA at no load against the 20 uA stretch row.

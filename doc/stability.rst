@@ -37,64 +37,55 @@ move the least margin from full load to no load. The
 driver degeneration R_s buys margin too, but 2.4 kohm already costs 28 mV of
 dropout at ss_hot (264 mV against 236 mV) and 3.7 kohm reaches 382 mV.
 
-Wiring estimate on FB and VREF
-------------------------------
+Loads of the detector and the sink on FB and VREF
+-------------------------------------------------
 
-The overshoot detector's gates (an nfet 20/8 um on FB and one of 25/8 um on
-VREF) and the overshoot sink cell will load FB and VREF. Until they are drawn,
-``ldo_analog_core`` carries 0.6 pF from FB to VSS and 0.6 pF from VREF to
-VSS, so every bench of the regulator sees them. They take 1.9 degrees at
-ff_cold, 20 mA, 10 mOhm. They must be removed once the detector and the sink
-are in the netlist, to avoid counting them twice.
+The sizes above were chosen with a wiring estimate of 0.6 pF from FB and from
+VREF to VSS in ``ldo_analog_core``, standing for the overshoot detector and
+the overshoot sink before they were built. With both in the netlist the
+estimate is gone: the detector (an nfet 20/8 um on FB, one of 25/8 um on
+VREF) is part of the drawn driver and comes with the extraction, and the sink
+is a schematic whose input stacks put about 0.4 pF on each of FB and VREF,
+20 fF of estimated wiring included. The least margin fell from 55.0 to 52.2
+degrees at ff_cold, 20 mA, 10 mOhm.
 
 Margins on the extracted core
 -----------------------------
 
 All twelve cases of ``stability`` (loads 0 to 20 mA, 10 and 100 mOhm ESR),
 the FB mode at 3.0 and 3.6 V and the six PG mode cases (1 to 20 mA) were run
-at the five corners on the extraction of ``make extract``, with the wiring
-estimate. The rows ``phase_margin_50``, ``fb_mode_phase_margin_50`` and
+at the five corners on the extraction of ``make extract``, with the detector
+drawn and the sink from its schematic, in the CI run named in the README.
+The rows ``phase_margin_50``, ``fb_mode_phase_margin_50`` and
 ``pg_mode_phase_margin_50`` hold them at 50 degrees, beside the locked 45.
 
-.. list-table:: Least phase margin (deg) and the case that sets it
+.. list-table:: Least phase margin (deg)
    :header-rows: 1
 
    * - Corner
      - Normal
-     - Its case
-     - At 20 mA, 10 mOhm
      - FB mode
      - PG mode
    * - tt
-     - 54.3
-     - no load, 0.62 kHz
-     - 60.6
-     - 53.7
-     - 59.4
-   * - ss_cold
-     - 60.7
-     - no load, 0.67 kHz
-     - 61.3
-     - 59.9
-     - 58.5
-   * - ss_hot
      - 54.2
-     - no load, 0.40 kHz
-     - 63.5
-     - 54.0
-     - 61.7
-   * - ff_cold
-     - 55.0
-     - 20 mA, 10 mOhm, 182 kHz
-     - 55.0
-     - 56.4
-     - 55.0
-   * - ff_hot
-     - 54.5
-     - no load, 0.48 kHz
-     - 61.4
      - 53.7
-     - 61.4
+     - 56.9
+   * - ss_cold
+     - 60.2
+     - 57.3
+     - 55.9
+   * - ss_hot
+     - 53.9
+     - 54.0
+     - 59.8
+   * - ff_cold
+     - 52.2
+     - 53.7
+     - 52.3
+   * - ff_hot
+     - 54.8
+     - 53.5
+     - 59.0
 
 The least margin before the change was 46.0 degrees at ff_cold, 20 mA,
 10 mOhm, without the wiring estimate, and 44.1 degrees with it. No-load margins were near 59 degrees at
