@@ -1,50 +1,21 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
+from run_log import RecordError, read_log, sigma
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FIGURES = ["ilim_ma", "isc_ma", "isc_ratio"]
-LINE = re.compile(r"^(ilim_ma|isc_ma|isc_ratio) = (\S+)\s*$")
 SAMPLES = 30
-
-
-class RecordError(Exception):
-    pass
-
-
-def read_log(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{path}: unreadable value in '{line}'") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}: non-finite value in '{line}'")
-        values[match.group(1)] = value
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise RecordError(f"{path}: no {', '.join(missing)}")
-    return values
 
 
 def read_corner(build, corner):
     runs = build / f"limit_mismatch_{corner}" / "spec" / "limit"
-    nominal = read_log(runs / f"{corner}_vdd_3.3" / "run.log")
-    samples = [read_log(runs / f"{corner}_vdd_3.3_sample_{number}" / "run.log")
+    nominal = read_log(runs / f"{corner}_vdd_3.3" / "run.log", FIGURES)
+    samples = [read_log(runs / f"{corner}_vdd_3.3_sample_{number}" / "run.log", FIGURES)
                for number in range(1, SAMPLES + 1)]
     return nominal, samples
-
-
-def sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def table(records):

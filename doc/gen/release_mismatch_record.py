@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+from run_log import RecordError, read_log, sigma
 
 CORNER = "ff_hot"
 SAMPLES = 30
@@ -13,34 +13,6 @@ BENCHES = {
     "overload_release": ["short_peak_pct", "short_settled_pct", "overload_peak_pct", "overload_settled_pct",
                          "pass_off_peak_pct", "pass_off_settled_pct"],
 }
-LINE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-class RecordError(Exception):
-    pass
-
-
-def read_log(path, figures):
-    values = {}
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror}") from None
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in figures:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"{path}: unreadable value in '{line}'") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}: non-finite value in '{line}'")
-        values[match.group(1)] = value
-    missing = [name for name in figures if name not in values]
-    if missing:
-        raise RecordError(f"{path}: no {', '.join(missing)}")
-    return values
 
 
 def read_rows(configs):
@@ -69,10 +41,6 @@ def misses(rows, records, number):
             found.append(f"{name} {value:.4g}")
     return found
 
-
-def sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def table(rows, records):

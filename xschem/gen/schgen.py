@@ -1,4 +1,5 @@
 """Write an xschem leaf schematic from a device list."""
+from pathlib import Path
 
 PINS = {
     'n': {'D': (20, -30), 'G': (-20, 0), 'S': (20, 30), 'B': (20, 0)},
@@ -90,3 +91,12 @@ def write_symbol(path, ports):
     out.append('T {@symname} -50 %d 0 0 0.25 0.25 {}' % (top - 20))
     out.append('T {@name} -50 %d 0 0 0.2 0.2 {}' % (-top + 5))
     open(path, 'w').write('\n'.join(out) + '\n')
+
+
+# NAME=VALUE arguments over the defaults, each cast to its default's type; out= names the output folder
+def parameters(defaults, arguments):
+    values = dict(defaults)
+    for argument in arguments:
+        key, value = argument.split('=')
+        values[key] = type(values[key])(value) if key in values else value
+    return values, values.get('out', str(Path(__file__).parent.parent))

@@ -5,7 +5,10 @@ runs from 2.3 to 3.6 V on the kit's 5 V devices, is stable with 1 uF off chip
 (10 to 100 mOhm ESR), draws about 14 uA with no load, and protects itself with
 a three-region foldback limiter: a short-circuit current below V_TN at the
 output, a constant limit of 30 to 75 mA up to one PMOS threshold below the
-input, and a released pass device near dropout. The limiter draws 0.6 uA. A
+input, and a released pass device near dropout. The limiter draws 0.6 uA.
+After a short, an overload or a pass-off ends at no load, an overshoot
+detector, anti-windup on the amplifier and an overshoot sink, all off in
+regulation, bring the output back within 2 % in half a millisecond. A
 sense mode lets a production tester read the limiter at tens to hundreds of
 microamps through the ATEST pad.
 
@@ -25,6 +28,7 @@ sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
  FB ───►(-)       │                  │ DSRC                                   │    └── load
             R_z + C_c                 ▼                                       ldo_divider ── FB
  ldo_bias ──► NB, PB          ldo_limiter (VOUT, VIN, VREF): six-unit bank, release switch, blanking
+ FB, VREF ──► overshoot detector in ldo_driver ──► PG to VIN      FB, VREF ──► ldo_discharge ──► sink on VOUT
  FB, PG, DSRC ──► ldo_testmux ──► ATEST
  EN_FB, EN_PG, EN_SENSE, PASS_OFF (DVDD) ──► ldo_levelshift x4 ◄── ldo_dvdd_detect (clear while DVDD is absent)
 ```
@@ -33,7 +37,7 @@ sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
 |---|---|---|
 | ldo_bias | xschem/ldo_bias.sch, written by xschem/gen/bias_cell.py | weak-inversion beta multiplier, 0.5 uA a branch at tt, DC start-up |
 | ldo_ota | xschem/ldo_ota.sch | NMOS-input 5T amplifier, 4 uA tail, R_z 1.05 Mohm and C_c 300 pF |
-| ldo_driver | xschem/ldo_driver.sch | PTAT level shift (R_ls 1.4 Mohm, C_ls 4.6 pF) between matched source and sink, NMOS driver 60/1 with R_s 2 kohm, windup clamp, pass-off switches |
+| ldo_driver | xschem/ldo_driver.sch | PTAT level shift (R_ls 1.4 Mohm, C_ls 4.6 pF) between matched source and sink, NMOS driver 60/1 with R_s 2 kohm, pass-off switches, overshoot detector (FB against VREF, PG to VIN), anti-windup on the amplifier output |
 | ldo_pass | xschem/ldo_pass.sch | 240 fingers of 20 um at L = 0.5 um, mirror finger (N = 240), dummies |
 | ldo_divider | xschem/ldo_divider.sch | nine 25 kohm res_high_po units, 3 over 6 |
 | ldo_limiter | xschem/ldo_limiter.sch, written by xschem/gen/limiter_cell.py | region sense, six-unit bank switched at the drains (short-circuit pair of 200 of 720 fingers), release switch, flat reference (VREF over 4.8 Mohm), start-up blanking and a repeat timer from the bias |
@@ -42,7 +46,7 @@ sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
 | ldo_dvdd_detect | xschem/ldo_dvdd_detect.sch | clears the shifters while DVDD is absent |
 | ldo_testmux | xschem/ldo_testmux.sch | three 5 V transmission gates to ATEST, 1 Mohm in the FB and PG channels |
 | ldo_core | spice/ldo_core.spice, drawn by layout/ldo_core.tcl | the loop core: amplifier, driver, limiter and pass array |
-| ldo_analog | spice/ldo_analog.spice | the blocks connected, mode enables as DVDD-level inputs |
+| ldo_analog | spice/ldo_analog.spice | the blocks connected, mode enables as DVDD-level inputs, the sink held off in LSENSE |
 | ldo_testctl | rtl/ldo_testctl.sv, flow/ | serial test controller on DVDD: 16-bit frame, key 0xA5C, one mode at a time |
 | ldo_model | model/ldo_model.sv | real-number model of the regulator for logic simulation |
 
@@ -133,7 +137,8 @@ make test       # netlists, layouts and extraction, unit tests, scripted-schemat
 ```
 
 `make limit-mismatch` runs the 30-sample limit record at five corners on the
-extracted core. `make model-foldback`, `make model-hiccup` and `make
+extracted core, and `make release-mismatch` the 30-sample record of the
+quiescent and release benches at ff_hot (doc/release_mismatch.rst). `make model-foldback`, `make model-hiccup` and `make
 model-sweeps` run the records on the model (doc/model.rst). `make
 datasheet-table RUN=NAME` and `make datasheet-figures RUN=NAME` write the
 datasheet's table and curves from the last sign-off run. `bash .ci/run` is what CI runs; it calls `make test`, and
@@ -156,14 +161,18 @@ picture a Python with the klayout module ($PYTHON_EXE).
 
 ## Open items
 
-signoff/pending holds every row not met: the four rows on the output after a
-short or an overload is removed (three attempts recorded in doc/failures.rst),
-and the PSRR stretch row, which gates nothing.
+signoff/pending holds the one row not met, the PSRR stretch row, which gates
+nothing, and the parts of the specification not built yet: the thermal
+shutdown leaf with its test mode, the controller's power-on clear, and the
+drawing of the remaining leaves and of ldo_analog. Until then the overshoot
+sink runs from its schematic with estimated wire loads.
 
 ## Documents
 
 doc/design_review.rst holds the review findings and their coverage,
 doc/failures.rst the design failures met while building, doc/layout.rst the
 drawn loop core, doc/crossings.rst the corner crossings run outside CI,
-doc/limit_mismatch.rst the limit mismatch record, doc/model.rst the
-real-number model and its records, and doc/datasheet.rst the datasheet.
+doc/limit_mismatch.rst the limit mismatch record, doc/release_mismatch.rst the
+release mismatch record, doc/stability.rst the loop stability, doc/discharge.rst
+the overshoot sink, doc/model.rst the real-number model and its records, and
+doc/datasheet.rst the datasheet.
