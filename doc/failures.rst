@@ -153,7 +153,21 @@ regulation and its PG pull-up fought the driver. The detector's current
 mirror (PMOS 4/2, 8 um2 each) is the smallest matched pair in it and was
 taken as the cause, against a trip only about 0.7 % above the no-load output. The mirror is now 10/10, and the
 quiescent current of the 30 samples at ff_hot lies between 17.5 and 20.4 uA
-(``signoff sim`` of quiescent with 30 samples), the spread of the bias alone.
+(``signoff sim`` of quiescent with 30 samples).
+
+Output low at ss_hot from the anti-windup
+-----------------------------------------
+With the anti-windup in the driver, the output at 1 mA without mismatch read
+-0.31 % at ss_hot (row ``accuracy_mismatch_free``, at most 0.3 %), against
+-0.04 % without it. In regulation DSRC is near 0 V and AWREF only 0.25 V,
+so at 105 C the reference side of the anti-windup pair still passed a little
+current, which M19 and M20 mirrored sixty-fold onto the amplifier output
+(AWMIR at 0.45 V). M41 (1/8, on NB) now bleeds a few nanoamperes off AWMIR,
+so that leakage is not mirrored; the output reads -0.04 % at ss_hot. The
+bleed also delays the anti-windup a little: the peak after an overload at
+ss_cold rose from 2.50 to 2.51 % (2.70 % with a 2/4 bleed), just over the
+detector's 2.5 % budget, which stands as missed in the open items. The row
+of the specification (3 %) is met.
 
 Supply rejection at 1 kHz below the stretch goal
 ------------------------------------------------

@@ -26,6 +26,10 @@ Vinject fb fbdiv dc 0 ac 1
 .control
 set num_threads=1
 
+* Newton iteration on the core with its overshoot detector and anti-windup fails at the cold corners,
+* so every operating point comes from a 5 ms transient from power-up instead
+optran 0 0 0 20u 5m 0
+
 * Plain operating points. The bench rejects one that is not regulating (output level, input current,
 * loop gain): at 1 mA, a load this deck leaves out, several corners land near 0.6 V.
 
