@@ -248,9 +248,9 @@ are from the release mismatch record.
      - Overshoot detector in the driver pulling PG to VIN about 1 % above
        VREF, anti-windup on the amplifier output, and the overshoot sink
        ldo_discharge; all three off in regulation.
-     - ``short_removed_peak`` 2.08 %, ``short_removed_settling`` 1.15 %,
-       ``overload_removed_peak`` 2.51 % (ss_cold),
-       ``overload_removed_settling`` 1.09 %, met at all five corners;
+     - ``short_removed_peak`` 1.87 %, ``short_removed_settling`` 1.09 %,
+       ``overload_removed_peak`` 2.50 % (ss_cold),
+       ``overload_removed_settling`` 0.95 %, met at all five corners;
        ``sink_off_no_load`` and ``sink_off_1ma`` 0.16 nA at most, met.
        Planted fault ``detector_inputs_swapped`` caught by
        ``short_removed_settling``.
@@ -281,9 +281,9 @@ are from the release mismatch record.
        about 20 us after; anti-windup holds the amplifier output near the
        limit level.
      - ``short_removed_peak_budget`` and ``overload_removed_peak_budget``
-       (2.5 %): 2.08 % (ff_hot), met, and 2.508 % (ss_cold), missed and
-       listed in the open items, where the overload sits in the release
-       region and the detector runs without its boost. The plan's timings are
+       (2.5 %): 1.87 % (ff_hot) and 2.496 % (ss_cold), met; at ss_cold the
+       overload sits in the release region and the detector runs without its
+       boost. The plan's timings are
        not reached: at ff_hot after an overload the detector pulled PG
        within 0.4 V of VIN 0.85 us after FB passed 1 %, and 1.7 us after
        VOUT crossed 1.8 V, against 0.5 and 0.7 us (one run with 50 ns steps

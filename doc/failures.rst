@@ -157,17 +157,16 @@ quiescent current of the 30 samples at ff_hot lies between 17.5 and 20.4 uA
 
 Output low at ss_hot from the anti-windup
 -----------------------------------------
-With the anti-windup in the driver, the output at 1 mA without mismatch read
+With the anti-windup in the driver, the output at 1 mA without mismatch reads
 -0.31 % at ss_hot (row ``accuracy_mismatch_free``, at most 0.3 %), against
 -0.04 % without it. In regulation DSRC is near 0 V and AWREF only 0.25 V,
-so at 105 C the reference side of the anti-windup pair still passed a little
-current, which M19 and M20 mirrored sixty-fold onto the amplifier output
-(AWMIR at 0.45 V). M41 (1/8, on NB) now bleeds a few nanoamperes off AWMIR,
-so that leakage is not mirrored; the output reads -0.04 % at ss_hot. The
-bleed also delays the anti-windup a little: the peak after an overload at
-ss_cold rose from 2.50 to 2.51 % (2.70 % with a 2/4 bleed), just over the
-detector's 2.5 % budget, which stands as missed in the open items. The row
-of the specification (3 %) is met.
+so at 105 C the reference side of the anti-windup pair still passes a little
+current, which M19 and M20 mirror sixty-fold onto the amplifier output
+(AWMIR at 0.45 V). An NMOS bleed on AWMIR (1/8 on NB) brought the output to
+-0.04 %, but with it the stability bench found no operating point at ss_cold
+in the FB and PG modes, so it was taken out. The row stands as missed in the
+open items. A wider gap between AWREF and the DSRC of regulation, or a bleed
+checked against the stability bench at every corner, is the next step.
 
 Supply rejection at 1 kHz below the stretch goal
 ------------------------------------------------

@@ -11,6 +11,11 @@ is 30 to 75 mA for the constant limit I_lim (output held at 1.4 V), at least
 their ratio. CI runs the limit rows without mismatch, so this record is
 renewed by hand after a change to the limiter, driver or pass array.
 
+The second release changed the driver (overshoot detector and anti-windup)
+and the amplifier's pair, which lowered the nominal I_lim at tt from 46.8 to
+45.7 mA (``model`` bench). This record has not been renewed since, so its
+figures belong to the first release's core.
+
 The ratio spreads far less than either current, because the short-circuit
 pair and the six units share one reference.
 

@@ -55,7 +55,6 @@ set devices {
     XM13   nfet 1  0.5 1 {VSS DG}           {SENSE_H}
     XM8_9  nfet 0.5 0.5 2 {VSS OFF_B VSS}   {POFF_H SENSE_H}
     XM19   nfet 1  2   1 {VSS AWMIR}        {AWMIR}
-    XM41   nfet 1  8   1 {VSS AWMIR}        {NB}
     XM20   nfet 15 2   4 {VSS GATE VSS GATE VSS} {AWMIR AWMIR AWMIR AWMIR}
     XM21   nfet 4  2   1 {VSS HOLD_B}       {AWMIR}
     XM23   nfet 10 10  1 {VSS VSS}          {HOLD_B}

@@ -124,12 +124,6 @@ C {lab_pin.sym} 1580 -250 0 1 {name=l220 lab=AWMIR}
 C {lab_pin.sym} 1540 -220 0 0 {name=l221 lab=AWMIR}
 C {lab_pin.sym} 1580 -190 0 1 {name=l222 lab=VSS}
 C {lab_pin.sym} 1580 -220 0 1 {name=l223 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 -80 0 0 {name=M41 W=1 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1580 -110 0 1 {name=l308 lab=AWMIR}
-C {lab_pin.sym} 1540 -80 0 0 {name=l309 lab=NB}
-C {lab_pin.sym} 1580 -50 0 1 {name=l310 lab=VSS}
-C {lab_pin.sym} 1580 -80 0 1 {name=l311 lab=VSS}
-T {M41 bleeds a few nA off AWMIR, so the leakage of M18 in regulation at 105 C is not mirrored onto GATE} 1400 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1720 -220 0 0 {name=M20 W=60 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1740 -250 0 1 {name=l224 lab=GATE}
 C {lab_pin.sym} 1700 -220 0 0 {name=l225 lab=AWMIR}

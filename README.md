@@ -58,7 +58,7 @@ EN_PG, EN_SENSE, PASS_OFF (DVDD level) and ATEST.
 
 The amplifier, driver, limiter and pass array are drawn as Magic Tcl scripts
 in layout/ with the kit's device generators, and ldo_core places and wires
-them (517 x 805 um, most of it the 300 pF compensation capacitor and the
+them (517 x 942 um, most of it the 300 pF compensation capacitor and the
 limiter's sink bank). `make layout` builds the GDS into build/layout/, `make
 extract` the extraction that every bench of signoff/ldo.toml simulates in
 place of the four schematics. signoff/ldo_core.toml checks the five cells in
