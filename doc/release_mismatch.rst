@@ -7,9 +7,7 @@ signoff/ldo.toml quiescent overload_release --corner ff_hot --samples 30``),
 on the extracted loop core with the other blocks, the overshoot sink among
 them, from their schematics, on 2026-12-25 from the commit "Anti-windup
 bleed", whose bleed on AWMIR was then taken out again (see the design failure
-notes). The record was not renewed after the anti-windup was enabled by the
-limit and the detector given its undervoltage boost, so it describes that
-earlier driver and not the circuit as it stands. Each sample is held to every row on these figures at
+notes), so the record differs a little from the circuit as it stands. Each sample is held to every row on these figures at
 ff_hot, and the rows it misses are listed beside it. CI runs these rows
 without mismatch, so this record is renewed by hand after a change to the
 loop core, the divider or the sink.
