@@ -139,7 +139,7 @@ datasheet-figures: plots
 datasheet-table:
 	@test -n "$(RUN)" || { echo "no run name: give RUN=NAME"; exit 1; }
 	python3 doc/gen/datasheet_table.py $(RUNS)/values.csv signoff/ldo.limits.toml signoff/ldo.toml \
-	  doc/datasheet_table.inc --run "$(RUN)" --sense-out doc/datasheet_sense.inc --readme README.md
+	  doc/datasheet_table.inc --run "$(RUN)" --sense-out doc/datasheet_sense.inc
 
 # the picture of the drawn core in doc/, from its GDS
 layout-png: build/layout/ldo_core.gds

@@ -23,18 +23,11 @@ Bload vout 0 i = 1m*(time > 6m ? 1 : 0)*tanh(max(v(vout), 0)/50m)
 set num_threads=1
 save v(vout) i(Vsink)
 tran 2u 10m
-let sink_noload = -1e30
-let sink_load = -1e30
-let vout_noload = -1e30
 meas tran sink_noload avg i(Vsink) from=5.5m to=6m
 meas tran sink_load avg i(Vsink) from=9.5m to=10m
 meas tran vout_noload avg v(vout) from=5.5m to=6m
-if sink_noload > -1e29 and sink_load > -1e29 and vout_noload > -1e29
-  let sink_noload_na = sink_noload*1e9
-  let sink_1ma_na = sink_load*1e9
-  print sink_noload_na sink_1ma_na vout_noload
-else
-  echo "sink leak bench: a measurement failed"
-end
+let sink_noload_na = sink_noload*1e9
+let sink_1ma_na = sink_load*1e9
+print sink_noload_na sink_1ma_na vout_noload
 .endc
 .end

@@ -126,14 +126,10 @@ held off, and all three are off in regulation. An overshoot detector in the
 driver compares FB with VREF and pulls PG to VIN once FB is about 1 % above
 VREF (0.7 % at -40 C to 1.1 % at 105 C), so the pass stops conducting before
 the constant limit has charged the output capacitor far. Its comparator runs
-on a 0.5 uA tail and gets 2 uA more while the limit holds, while the output
-is more than about 5 % low (dropout, start-up) and for about 20 us after.
-Anti-windup in the driver holds the amplifier output, and with it C_c, near
-the level of the limit whenever the limiter takes the driver current: while
-the limit holds, and while PASS_OFF holds the pass off and a load pulls the
-output down. A comparator of DSRC against a fraction of the anti-windup
-reference enables it, so in regulation its path to the amplifier output is
-open. An overshoot sink
+on a small tail current and gets 2 uA more while the limit holds and for
+about 20 us after. Anti-windup in the driver holds the amplifier output, and
+with it C_c, near the level of the limit while the limiter takes the driver
+current and while PASS_OFF or LSENSE holds the pass off. An overshoot sink
 (ldo_discharge) draws at least 200 uA from VOUT once FB is more than 1.1 %
 above VREF and nothing in regulation, so the output returns within 2 % by
 0.5 ms at no load, where the divider's 8 uA alone would take milliseconds.
@@ -296,7 +292,7 @@ Layout
 .. image:: ldo_core_layout.png
    :width: 320
 
-The drawn loop core, 517 x 994 um, from its GDS (``make layout-png``): the
+The drawn loop core, 517 x 805 um, from its GDS (``make layout-png``): the
 limiter at the bottom, the amplifier with its 300 pF compensation capacitor
 above it, the driver at the top left and the pass array at the top right.
 The bias, divider, level shifters, DVDD detector, test mux and controller are

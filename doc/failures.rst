@@ -144,23 +144,6 @@ the gap between the PMOS and NMOS groups, which shortens its tracks. The peak
 is 2.50 % at ss_cold on the extracted core, for 0.66 uA more supply current
 at ff_hot than the 12 nA tail.
 
-With the anti-windup enabled by the limit (note "Output low at ss_hot from
-the anti-windup"), the boost hold lost the small current that AWMIR had passed outside the limit,
-and the peak after the overload at ss_cold read 2.70 % on the extracted core
-(``signoff sim`` of overload_release at ss_cold). The overload there is a
-case of dropout, not of the limit, so a boost keyed on the limit cannot
-serve it. A second pair in the driver (M47 five times M48, on a 50 nA tail)
-compares FB with VREF and empties HOLD_B through M51 once FB is 5.5 %
-(ff_cold) to 9.6 % (ss_hot) on the driver's block bench
-(row ``boost_undervoltage_trip``), so the detector is boosted while the
-output is low in dropout or at start-up and for about 20 us after. The
-peak after the overload at ss_cold is 2.0 % (``signoff sim`` of
-overload_release at ss_cold, ff_cold and ff_hot; the datasheet's table gives
-every corner). A first try sensing the amplifier output against VIN with a PMOS (4/1 against a 6 nA sink) brought the
-schematic peak at ss_cold to 2.16 %, but at 2.3 V input the amplifier output
-of regulation at 20 mA already lies within a threshold of VIN, so the boost
-would have held on in regulation; it was not kept.
-
 Detector tripping in regulation under mismatch
 ----------------------------------------------
 The first 30-sample run of ``make release-mismatch`` at ff_hot put the
@@ -174,40 +157,16 @@ quiescent current of the 30 samples at ff_hot lies between 17.5 and 20.4 uA
 
 Output low at ss_hot from the anti-windup
 -----------------------------------------
-With the anti-windup in the driver, the output at 1 mA without mismatch read
+With the anti-windup in the driver, the output at 1 mA without mismatch reads
 -0.31 % at ss_hot (row ``accuracy_mismatch_free``, at most 0.3 %), against
 -0.04 % without it. In regulation DSRC is near 0 V and AWREF only 0.25 V,
-so at 105 C the reference side of the anti-windup pair still passed a little
-current, which M19 and M20 mirrored sixty-fold onto the amplifier output
-(AWMIR at 0.45 V). Three attempts:
-
-1. An NMOS bleed on AWMIR (1/8 on NB) brought the output to -0.04 %, but with
-   it the stability bench found no operating point at ss_cold in the FB and
-   PG modes, so it was taken out.
-2. The anti-windup is enabled by the limit. A PMOS pair (M42, M43) compares
-   DSRC with AWTRIP, a fraction of AWREF from the split resistor R3 and R4,
-   and its output ENDET closes the switch M45 in series with M20. In
-   regulation ENDET sits at VSS and M45 is open, so the pair's leakage has
-   no path to the amplifier output. With AWTRIP at 0.55 of AWREF, the pair
-   at 4/1 and the reference and enable bias devices at 2/2, one of 30
-   mismatch samples at ss_cold drew 202 nA from the amplifier output at
-   20 mA on the driver's block bench: its AWREF had fallen from 0.19 to
-   0.15 V, so AWTRIP was 80 mV against 31 mV on DSRC, within the pair's
-   offset.
-3. AWTRIP is now 0.64 of AWREF (R3 400 um, R4 700 um, the same total), the
-   pair 8/2 and the enable's bias devices M41 and M44 6/6. M15, which sets
-   AWREF, was tried at 6/6 too, but the longer device gave less current, so
-   AWREF and with it the level where the anti-windup holds DSRC fell under
-   the limiter's own: the constant limit read 27.0 mA at ff_cold (row
-   ``limit_current``, 30 to 75 mA, in a ``signoff run`` of
-   signoff/ldo.toml). M15 is back at 2/2 and the limit 40.9 mA there
-   (``signoff sim`` of limit at ff_cold). The anti-windup current in regulation
-   is at most 0.1 nA at the five corners and at most 0.05 nA at 3 sigma of
-   30 samples at ss_cold and ss_hot, at 1 and 20 mA (rows
-   ``antiwindup_off_1ma``, ``antiwindup_off_20ma`` and their mismatch rows,
-   ``signoff sim`` of blk_driver). On the extracted core the output error at
-   1 mA without mismatch is within 0.3 % at every corner (row
-   ``accuracy_mismatch_free``), see the datasheet's table for the run.
+so at 105 C the reference side of the anti-windup pair still passes a little
+current, which M19 and M20 mirror sixty-fold onto the amplifier output
+(AWMIR at 0.45 V). An NMOS bleed on AWMIR (1/8 on NB) brought the output to
+-0.04 %, but with it the stability bench found no operating point at ss_cold
+in the FB and PG modes, so it was taken out. The row stands as missed in the
+open items. A wider gap between AWREF and the DSRC of regulation, or a bleed
+checked against the stability bench at every corner, is the next step.
 
 Supply rejection at 1 kHz below the stretch goal
 ------------------------------------------------

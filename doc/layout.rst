@@ -40,15 +40,13 @@ Cells
      - 240 fingers of 20/0.5 um and the mirror finger in four rows of 61
        slots; the mirror in the middle of row 1 between two dummies
    * - ldo_driver
-     - 274.0 x 110.2
-     - 30,196
+     - 221.4 x 105.3
+     - DRIVER_AREA
      - level-shift source and sink each two bias fingers in series on one
        diffusion; R_ls in 28 straight segments; C_ls four MIM units; the
-       anti-windup reference R3 and R4 in 10 and 12 segments; the limit
-       enable pair (M42, M43) and the boost's current mirror (M49, M50) each
-       one two-finger device; the overshoot detector's pair (25/8 and 20/8)
-       and mirror (10/10) side by side, its devices drawn together at the gap
-       between the PMOS and NMOS groups
+       anti-windup reference R3 in 22 segments; the overshoot detector's
+       pair (25/8 and 20/8) and mirror (10/10) side by side, its devices
+       drawn together at the gap between the PMOS and NMOS groups
    * - ldo_ota
      - 494.7 x 425.7
      - 210,594
@@ -62,8 +60,8 @@ Cells
        rows, point-symmetric about MB0, a dummy at each row's outer end; the
        4.8 Mohm reference resistor as 100 strips side by side
    * - ldo_core
-     - 517.2 x 994.1
-     - 514,151
+     - 517.2 x 941.5
+     - CORE_AREA
      - the four leaves, VIN and VOUT buses on metal3 to metal5
 
 Areas are the ``CELL.area_um2`` figures of ``signoff run

@@ -20,7 +20,7 @@ proc drop {net x y} {
 }
 
 # device row below the channel: kind, w, l, nf, nets of the stripes, nets of the gates
-# Each pair (XM1_2, XM3_4, XM6_7, XM8_9, XM17_18, XM42_43, XM49_50, XM27_28) is one generated two-finger device, so the series
+# Each pair (XM1_2, XM3_4, XM6_7, XM8_9, XM17_18, XM27_28) is one generated two-finger device, so the series
 # or shared node is the middle diffusion ("-" where it has no other connection). XR2 gives its length in the
 # w column. The PMOS stay together under one nwell, and the detector's devices meet at the gap.
 set devices {
@@ -32,12 +32,9 @@ set devices {
     XM15   pfet 2  2   1 {VIN AWREF}        {PB}
     XM16   pfet 2  2   1 {VIN AWTAIL}       {PB}
     XM17_18 pfet 4 1   2 {VSS AWTAIL AWMIR} {DSRC AWREF}
-    XM41   pfet 6  6   1 {VIN ENTAIL}       {PB}
-    XM42_43 pfet 8 2   2 {VSS ENTAIL ENDET} {DSRC AWTRIP}
     XM22   pfet 1  10  1 {VIN HOLD_B}       {PB}
     XM24   pfet 1  10  1 {VIN HOLD_P}       {PB}
     XM25   pfet 1  1   1 {HOLD_P BOOST_H}   {HOLD_B}
-    XM49_50 pfet 2 4   2 {UV_MIR VIN UV_H} {UV_MIR UV_MIR}
     XM27_28 pfet 10 10 2 {DET_MIR VIN DET_OUT} {DET_MIR DET_MIR}
     XM34   pfet 2  0.5 1 {VIN DET_H}        {DET_OUT}
     XM37   pfet 2  2   1 {VIN DET_P}        {PB}
@@ -58,19 +55,13 @@ set devices {
     XM13   nfet 1  0.5 1 {VSS DG}           {SENSE_H}
     XM8_9  nfet 0.5 0.5 2 {VSS OFF_B VSS}   {POFF_H SENSE_H}
     XM19   nfet 1  2   1 {VSS AWMIR}        {AWMIR}
-    XM20   nfet 15 2   4 {VSS AWSW VSS AWSW VSS} {AWMIR AWMIR AWMIR AWMIR}
-    XM45   nfet 4  1   1 {AWSW GATE}        {ENDET}
-    XM44   nfet 6  6   1 {VSS ENDET}        {NB}
-    XM21   nfet 4  2   1 {VSS HOLD_B}       {ENDET}
+    XM20   nfet 15 2   4 {VSS GATE VSS GATE VSS} {AWMIR AWMIR AWMIR AWMIR}
+    XM21   nfet 4  2   1 {VSS HOLD_B}       {AWMIR}
     XM23   nfet 10 10  1 {VSS VSS}          {HOLD_B}
     XM26   nfet 1  1   1 {VSS BOOST_H}      {HOLD_B}
-    XM46   nfet 2  2   1 {VSS UV_TAIL}      {NB}
-    XM48   nfet 2  4   1 {UV_TAIL UV_MIR}   {VREF}
-    XM47   nfet 10 4   1 {UV_TAIL UV_H}     {FB}
-    XM51   nfet 4  2   1 {VSS HOLD_B}       {UV_H}
 }
 set ports {VIN VSS GATE PG DSRC PB NB POFF_H SENSE_H FB VREF}
-set tracks {DET_MIR AWREF AWTRIP AWTAIL AWMIR AWSW ENTAIL ENDET UV_MIR UV_H UV_TAIL HOLD_B HOLD_P BOOST_H DET_TAIL DET_OUT DET_BOOST DET_H DET_N DET_P DET_B
+set tracks {DET_MIR AWREF AWTAIL AWMIR HOLD_B HOLD_P BOOST_H DET_TAIL DET_OUT DET_BOOST DET_H DET_N DET_P DET_B
     GATE DG VSS VIN PG DS DSRC PB NB OFF_B POFF_H SENSE_H FB VREF}
 set drops {}
 
@@ -174,8 +165,8 @@ proc meander {nx left first last} {
     return [list $rx $right]
 }
 
-# R1 1400 um, GATE on the first segment and DG on the last; 1 um in so its drops miss the device row's
-lassign [meander 28 1.0 GATE DG] rx r1_right
+# R1 1400 um, GATE on the first segment and DG on the last
+lassign [meander 28 0.5 GATE DG] rx r1_right
 
 # C1: 2 x 2 units of 24 x 24 um, top plates (GATE) joined by met4 below, bottom plates (DG) by met3 between
 set c1 [generate cap_mim_m3_1 w 24 l 24 nx 2 ny 2]
@@ -200,23 +191,10 @@ rect metal3 [expr {$dx - 0.3}] [expr {$cy - 25.0}] [expr {$dx + 0.3}] [expr {$dy
 via2 $dx $dy
 lappend drops [list DG $dx $dy]
 
-# R3 400 um and R4 700 um, the anti-windup reference and its enable tap, right of C1
-lassign [meander 8 [expr {$cx + $x2 + 1.5}] AWREF AWTRIP] rx r3_right
-meander 14 [expr {$rx + $r3_right + 1.5}] AWTRIP VSS
+# R3 1100 um, the anti-windup reference, right of C1
+meander 22 [expr {$cx + $x2 + 1.5}] AWREF VSS
 
-# drops down or up to the tracks, tracks across; two drops of different nets must not meet on met2
-set spans {}
-foreach drop $drops {
-    lassign $drop net x y
-    set yt $track_y($net)
-    foreach other $spans {
-        lassign $other net2 x2 ya yb
-        if {$net ne $net2 && abs($x - $x2) < 0.38 && min($y, $yt) < $yb + 0.4 && max($y, $yt) > $ya - 0.4} {
-            error "drops of $net and $net2 meet at x = $x"
-        }
-    }
-    lappend spans [list $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
-}
+# drops down or up to the tracks, tracks across
 foreach drop $drops {
     lassign $drop net x y
     set yt $track_y($net)

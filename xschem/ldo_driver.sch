@@ -94,19 +94,15 @@ T {driver 60/1: 83 uA at 20 mA load with N = 240, wide so PG still falls to 0.8 
 T {R_s 2 kohm holds N gm near 50 mS at 20 mA} 360 40 0 0 0.25 0.25 {}
 T {M14 sinks GATE once DSRC rises under the limit, so the amplifier does not wind up} 260 280 0 0 0.25 0.25 {}
 T {PASS_OFF and LSENSE hold PG at VIN, LSENSE also turns the driver off} 580 -90 0 0 0.25 0.25 {}
-T {anti-windup: DSRC against AWREF, enabled by the limit} 1200 -600 0 0 0.4 0.4 {}
+T {anti-windup: DSRC against AWREF} 1200 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -500 0 0 {name=M15 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l201 lab=VIN}
 C {lab_pin.sym} 1180 -500 0 0 {name=l202 lab=PB}
 C {lab_pin.sym} 1220 -470 0 1 {name=l203 lab=AWREF}
 C {lab_pin.sym} 1220 -500 0 1 {name=l204 lab=VIN}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -350 0 0 {name=R3 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -350 0 0 {name=R3 L=1100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -380 0 1 {name=l205 lab=AWREF}
-C {lab_pin.sym} 1200 -320 0 1 {name=l206 lab=AWTRIP}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 -250 0 0 {name=R4 L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -280 0 1 {name=l308 lab=AWTRIP}
-C {lab_pin.sym} 1300 -220 0 1 {name=l309 lab=VSS}
-C {lab_pin.sym} 1280 -250 0 0 {name=l310 lab=VSS}
+C {lab_pin.sym} 1200 -320 0 1 {name=l206 lab=VSS}
 C {lab_pin.sym} 1180 -350 0 0 {name=l207 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -500 0 0 {name=M16 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -530 0 1 {name=l208 lab=VIN}
@@ -129,21 +125,16 @@ C {lab_pin.sym} 1540 -220 0 0 {name=l221 lab=AWMIR}
 C {lab_pin.sym} 1580 -190 0 1 {name=l222 lab=VSS}
 C {lab_pin.sym} 1580 -220 0 1 {name=l223 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1720 -220 0 0 {name=M20 W=60 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1740 -250 0 1 {name=l224 lab=AWSW}
+C {lab_pin.sym} 1740 -250 0 1 {name=l224 lab=GATE}
 C {lab_pin.sym} 1700 -220 0 0 {name=l225 lab=AWMIR}
 C {lab_pin.sym} 1740 -190 0 1 {name=l226 lab=VSS}
 C {lab_pin.sym} 1740 -220 0 1 {name=l227 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1720 -360 0 0 {name=M45 W=4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1740 -390 0 1 {name=l311 lab=GATE}
-C {lab_pin.sym} 1700 -360 0 0 {name=l312 lab=ENDET}
-C {lab_pin.sym} 1740 -330 0 1 {name=l313 lab=AWSW}
-C {lab_pin.sym} 1740 -360 0 1 {name=l314 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 -220 0 0 {name=M21 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1900 -250 0 1 {name=l228 lab=HOLD_B}
-C {lab_pin.sym} 1860 -220 0 0 {name=l229 lab=ENDET}
+C {lab_pin.sym} 1860 -220 0 0 {name=l229 lab=AWMIR}
 C {lab_pin.sym} 1900 -190 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 1900 -220 0 1 {name=l231 lab=VSS}
-T {AWREF PTAT, 0.19 V at ss_cold to 0.47 V at ff_hot} 1200 -80 0 0 0.3 0.3 {}
+T {AWREF about 0.4 V, just above the bank saturation (0.3 V), 0.33 V at ss_cold to 0.47 V at ff_hot} 1200 -80 0 0 0.3 0.3 {}
 T {M20 sinks 60 times the 0.1 uA tail, more than the 4 uA the amplifier can source} 1200 -50 0 0 0.3 0.3 {}
 T {so GATE stops about 0.1 V above the level that gives the limit, also while PASS_OFF holds PG} 1200 -20 0 0 0.3 0.3 {}
 T {boost hold} 1200 50 0 0 0.4 0.4 {}
@@ -172,65 +163,7 @@ C {lab_pin.sym} 1420 400 0 1 {name=l248 lab=BOOST_H}
 C {lab_pin.sym} 1380 430 0 0 {name=l249 lab=HOLD_B}
 C {lab_pin.sym} 1420 460 0 1 {name=l250 lab=VSS}
 C {lab_pin.sym} 1420 430 0 1 {name=l251 lab=VSS}
-T {M21 empties HOLD_B while the limit holds, M22 refills the 0.3 pF of M23 in about 20 us} 1200 550 0 0 0.3 0.3 {}
-T {limit enable: DSRC against AWTRIP} 1200 650 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 750 0 0 {name=M41 W=6 L=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 1 {name=l315 lab=VIN}
-C {lab_pin.sym} 1180 750 0 0 {name=l316 lab=PB}
-C {lab_pin.sym} 1220 780 0 1 {name=l317 lab=ENTAIL}
-C {lab_pin.sym} 1220 750 0 1 {name=l318 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 750 0 0 {name=M42 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 720 0 1 {name=l319 lab=ENTAIL}
-C {lab_pin.sym} 1380 750 0 0 {name=l320 lab=DSRC}
-C {lab_pin.sym} 1420 780 0 1 {name=l321 lab=VSS}
-C {lab_pin.sym} 1420 750 0 1 {name=l322 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 750 0 0 {name=M43 W=8 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1580 720 0 1 {name=l323 lab=ENTAIL}
-C {lab_pin.sym} 1540 750 0 0 {name=l324 lab=AWTRIP}
-C {lab_pin.sym} 1580 780 0 1 {name=l325 lab=ENDET}
-C {lab_pin.sym} 1580 750 0 1 {name=l326 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 890 0 0 {name=M44 W=6 L=6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1580 860 0 1 {name=l327 lab=ENDET}
-C {lab_pin.sym} 1540 890 0 0 {name=l328 lab=NB}
-C {lab_pin.sym} 1580 920 0 1 {name=l329 lab=VSS}
-C {lab_pin.sym} 1580 890 0 1 {name=l330 lab=VSS}
-T {AWTRIP 0.64 of AWREF from R3 and R4, between DSRC in regulation (under 50 mV) and AWREF; M42, M43 8/2 for a small offset} 1200 990 0 0 0.3 0.3 {}
-T {M44 sinks half the M41 tail, so ENDET stays at VSS until DSRC passes AWTRIP} 1200 1020 0 0 0.3 0.3 {}
-T {M45 opens the M20 path and M21 holds off the boost in regulation} 1200 1050 0 0 0.3 0.3 {}
-T {undervoltage boost: FB against VREF} 1200 1150 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1250 0 0 {name=M49 W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1220 0 1 {name=l331 lab=VIN}
-C {lab_pin.sym} 1180 1250 0 0 {name=l332 lab=UV_MIR}
-C {lab_pin.sym} 1220 1280 0 1 {name=l333 lab=UV_MIR}
-C {lab_pin.sym} 1220 1250 0 1 {name=l334 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1250 0 0 {name=M50 W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 1220 0 1 {name=l335 lab=VIN}
-C {lab_pin.sym} 1380 1250 0 0 {name=l336 lab=UV_MIR}
-C {lab_pin.sym} 1420 1280 0 1 {name=l337 lab=UV_H}
-C {lab_pin.sym} 1420 1250 0 1 {name=l338 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1390 0 0 {name=M48 W=2 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1360 0 1 {name=l339 lab=UV_MIR}
-C {lab_pin.sym} 1180 1390 0 0 {name=l340 lab=VREF}
-C {lab_pin.sym} 1220 1420 0 1 {name=l341 lab=UV_TAIL}
-C {lab_pin.sym} 1220 1390 0 1 {name=l342 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1390 0 0 {name=M47 W=10 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1420 1360 0 1 {name=l343 lab=UV_H}
-C {lab_pin.sym} 1380 1390 0 0 {name=l344 lab=FB}
-C {lab_pin.sym} 1420 1420 0 1 {name=l345 lab=UV_TAIL}
-C {lab_pin.sym} 1420 1390 0 1 {name=l346 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 1530 0 0 {name=M46 W=2 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1320 1500 0 1 {name=l347 lab=UV_TAIL}
-C {lab_pin.sym} 1280 1530 0 0 {name=l348 lab=NB}
-C {lab_pin.sym} 1320 1560 0 1 {name=l349 lab=VSS}
-C {lab_pin.sym} 1320 1530 0 1 {name=l350 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1390 0 0 {name=M51 W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 1360 0 1 {name=l351 lab=HOLD_B}
-C {lab_pin.sym} 1580 1390 0 0 {name=l352 lab=UV_H}
-C {lab_pin.sym} 1620 1420 0 1 {name=l353 lab=VSS}
-C {lab_pin.sym} 1620 1390 0 1 {name=l354 lab=VSS}
-T {M47 five times M48 in weak inversion: UV_H rises once FB is n UT ln 5 under VREF,} 1200 1630 0 0 0.3 0.3 {}
-T {3.5 % at -40 C to 5.5 % at 105 C, above the load-step dips and far above mismatch} 1200 1660 0 0 0.3 0.3 {}
-T {M46 50 nA tail; M51 empties HOLD_B like M21, so the detector is boosted out of dropout and start-up} 1200 1690 0 0 0.3 0.3 {}
+T {M21 empties HOLD_B while the anti-windup acts, M22 refills the 0.3 pF of M23 in about 20 us} 1200 550 0 0 0.3 0.3 {}
 T {overshoot detector: FB against VREF} 2100 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -500 0 0 {name=M27 W=10 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2120 -530 0 1 {name=l252 lab=VIN}

@@ -1,5 +1,4 @@
-gate driver block bench: level shift, drive into the pass array, anti-windup current in regulation, undervoltage boost trip,
-* PASS_OFF with the driver running
+gate driver block bench: level shift, drive into the pass array, PASS_OFF with the driver running
 .include build/netlist/ldo_bias.spice
 .include build/netlist/ldo_driver.spice
 .include build/netlist/ldo_pass.spice
@@ -28,24 +27,17 @@ Rbank dsrc 0 300
 
 .control
 set num_threads=1
-save v(gate) v(xdrv.dg) v(pg) v(vin) v(fb) v(xdrv.uv_h) i(Vout) i(Vgate) @m.xdrv.xm45.msky130_fd_pr__nfet_g5v0d10v5[id]
-dc Vgate 0.5 2.4 10m
+save v(gate) v(xdrv.dg) v(pg) i(Vout) i(Vgate)
+dc Vgate 0.5 2.5 5m
 let ipass_ma = i(Vout)*1e3
 let shift = v(gate) - v(xdrv.dg)
 meas dc shift_v find shift at=1.5
 meas dc gate_20ma_v find v(gate) when ipass_ma=20
 meas dc pg_20ma_v find v(pg) when ipass_ma=20
+meas dc gate_top_ma find ipass_ma at=2.4
 meas dc gate_dc_a find i(Vgate) at=1.5
 let gate_dc_na = gate_dc_a*1e9
-let aw = @m.xdrv.xm45.msky130_fd_pr__nfet_g5v0d10v5[id]*1e9
-meas dc aw_1ma_na find aw when ipass_ma=1
-meas dc aw_20ma_na find aw when ipass_ma=20
-print shift_v gate_20ma_v pg_20ma_v gate_dc_na aw_1ma_na aw_20ma_na
-dc Vfeedback 1.02 1.2 1m
-let uv_level = v(xdrv.uv_h) - v(vin)/2
-meas dc uv_fb_v find v(fb) when uv_level=0
-let uv_trip_pct = (uv_fb_v/1.2 - 1)*100
-print uv_trip_pct
+print shift_v gate_20ma_v pg_20ma_v gate_dc_na
 alterparam offlevel = 1
 reset
 op
