@@ -168,6 +168,24 @@ in the FB and PG modes, so it was taken out. The row stands as missed in the
 open items. A wider gap between AWREF and the DSRC of regulation, or a bleed
 checked against the stability bench at every corner, is the next step.
 
+A second attempt enabled the anti-windup by the limit: a PMOS pair (8/2)
+compared DSRC with 0.64 of AWREF and closed a switch in series with M20, and
+an undervoltage pair (FB against VREF, 5:1 in weak inversion) boosted the
+detector for overloads in dropout, where the limit does not act. On the
+driver's block bench the anti-windup current in regulation was at most
+0.1 nA at 1 and 20 mA at the five corners and 0.035 nA at 3 sigma of 30
+samples at ss_cold and ss_hot, and on the extracted core the output error at
+1 mA without mismatch was -0.04 % at ss_hot (``signoff sim`` of blk_driver
+and accuracy). The whole ``signoff run`` of the clean-clone CI on that
+circuit then found three rows it had broken: the stability bench's
+operating point at ss_cold, 20 mA, 10 mOhm no longer regulated (loop phase
+-90 degrees at the lowest frequency, in the FB and PG modes too), the short
+release took 12.0 ms at ff_cold against 10 ms, and the peak after an overload
+read 2.51 % at ff_hot against the 2.5 % budget. The attempt was taken out
+again and the row stands missed; the enable and the boost need a check of
+their operating point in the stability bench and of the short release
+before they return.
+
 Supply rejection at 1 kHz below the stretch goal
 ------------------------------------------------
 The stretch row ``psrr_1khz`` (at least 50 dB at 10 mA) reads 41.4 to
