@@ -174,10 +174,13 @@ an undervoltage pair (FB against VREF, 5:1 in weak inversion) boosted the
 detector for overloads in dropout, where the limit does not act. On the
 driver's block bench the anti-windup current in regulation was at most
 0.1 nA at 1 and 20 mA at the five corners and 0.035 nA at 3 sigma of 30
-samples at ss_cold and ss_hot, and on the extracted core the output error at
-1 mA without mismatch was -0.04 % at ss_hot (``signoff sim`` of blk_driver
-and accuracy). The whole ``signoff run`` of the clean-clone CI on that
-circuit then found three rows it had broken: the stability bench's
+samples at ss_cold and ss_hot (``signoff sim`` of blk_driver). On the
+extracted core the output error at 1 mA without mismatch read -0.04 % at
+ss_hot (``signoff sim`` of accuracy) on an earlier step of the attempt, with
+AWTRIP at 0.55 of AWREF and the pair at 4/1; on the final step the row was
+among those met in the clean-clone CI run of the commit "Anti-windup enabled
+by the limit", whose figure was not kept. That run's ``signoff run`` also
+found three rows the attempt had broken: the stability bench's
 operating point at ss_cold, 20 mA, 10 mOhm no longer regulated (loop phase
 -90 degrees at the lowest frequency, in the FB and PG modes too), the short
 release took 12.0 ms at ff_cold against 10 ms, and the peak after an overload
