@@ -20,7 +20,7 @@ proc drop {net x y} {
 }
 
 # device row below the channel: kind, w, l, nf, nets of the stripes, nets of the gates
-# Each pair (XM1_2, XM3_4, XM6_7, XM8_9, XM17_18, XM27_28) is one generated two-finger device, so the series
+# Each pair (XM1_2, XM3_4, XM6_7, XM8_9, XM13_41, XM17_18, XM27_28) is one generated two-finger device, so the series
 # or shared node is the middle diffusion ("-" where it has no other connection). XR2 gives its length in the
 # w column. The PMOS stay together under one nwell, and the detector's devices meet at the gap.
 set devices {
@@ -52,7 +52,7 @@ set devices {
     XM3_4  nfet 20 2   2 {DG - VSS}         {NB NB}
     XM5    nfet 15 1   4 {DS PG DS PG DS}   {DG DG DG DG}
     XR2    res  7.5 0  0 {DS DSRC}          {}
-    XM13   nfet 1  0.5 1 {VSS DG}           {SENSE_H}
+    XM13_41 nfet 1 0.5 2 {VSS DG VSS}      {SENSE_H POFF_H}
     XM8_9  nfet 0.5 0.5 2 {VSS OFF_B VSS}   {POFF_H SENSE_H}
     XM19   nfet 1  2   1 {VSS AWMIR}        {AWMIR}
     XM20   nfet 15 2   4 {VSS GATE VSS GATE VSS} {AWMIR AWMIR AWMIR AWMIR}

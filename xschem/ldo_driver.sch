@@ -81,6 +81,11 @@ C {lab_pin.sym} 820 -30 0 0 {name=l59 lab=DG}
 C {lab_pin.sym} 780 0 0 0 {name=l60 lab=SENSE_H}
 C {lab_pin.sym} 820 30 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l62 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 950 0 0 0 {name=M41 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 970 -30 0 0 {name=l308 lab=DG}
+C {lab_pin.sym} 930 0 0 0 {name=l309 lab=POFF_H}
+C {lab_pin.sym} 970 30 0 0 {name=l310 lab=VSS}
+C {lab_pin.sym} 970 0 0 0 {name=l311 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 200 0 0 {name=M14 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l63 lab=GATE}
 C {lab_pin.sym} 280 200 0 0 {name=l64 lab=DSRC}
@@ -93,7 +98,7 @@ T {C_ls 4.6 pF puts the R_ls pole and zero near 25 kHz, a decade under the 20 mA
 T {driver 60/1: 83 uA at 20 mA load with N = 240, wide so PG still falls to 0.8 V at dropout at ss_hot} 260 -180 0 0 0.25 0.25 {}
 T {R_s 2 kohm holds N gm near 50 mS at 20 mA} 360 40 0 0 0.25 0.25 {}
 T {M14 sinks GATE once DSRC rises under the limit, so the amplifier does not wind up} 260 280 0 0 0.25 0.25 {}
-T {PASS_OFF and LSENSE hold PG at VIN, LSENSE also turns the driver off} 580 -90 0 0 0.25 0.25 {}
+T {PASS_OFF and LSENSE hold PG at VIN and turn the driver off, DG to VSS} 580 -90 0 0 0.25 0.25 {}
 T {anti-windup: DSRC against AWREF} 1200 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -500 0 0 {name=M15 W=2 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l201 lab=VIN}
@@ -136,7 +141,7 @@ C {lab_pin.sym} 1900 -190 0 1 {name=l230 lab=VSS}
 C {lab_pin.sym} 1900 -220 0 1 {name=l231 lab=VSS}
 T {AWREF about 0.4 V, just above the bank saturation (0.3 V), 0.33 V at ss_cold to 0.47 V at ff_hot} 1200 -80 0 0 0.3 0.3 {}
 T {M20 sinks 60 times the 0.1 uA tail, more than the 4 uA the amplifier can source} 1200 -50 0 0 0.3 0.3 {}
-T {so GATE stops about 0.1 V above the level that gives the limit, also while PASS_OFF holds PG} 1200 -20 0 0 0.3 0.3 {}
+T {so GATE stops about 0.1 V above the level that gives the limit} 1200 -20 0 0 0.3 0.3 {}
 T {boost hold} 1200 50 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 150 0 0 {name=M22 W=1 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 120 0 1 {name=l232 lab=VIN}
