@@ -129,7 +129,10 @@ the constant limit has charged the output capacitor far. Its comparator runs
 on a small tail current and gets 2 uA more while the limit holds and for
 about 20 us after. Anti-windup in the driver holds the amplifier output, and
 with it C_c, near the level of the limit while the limiter takes the driver
-current and while PASS_OFF or LSENSE holds the pass off. An overshoot sink
+current and while LSENSE holds the pass off with DSRC forced. PASS_OFF holds
+the driver gate at VSS, so DSRC stays at 0 V and the anti-windup does not
+act; R_ls then loads the amplifier output, which rises toward its top only as
+far as the output falls while the pass is off. An overshoot sink
 (ldo_discharge) draws at least 200 uA from VOUT once FB is more than 1.1 %
 above VREF and nothing in regulation, so the output returns within 2 % by
 0.5 ms at no load, where the divider's 8 uA alone would take milliseconds.
@@ -292,7 +295,7 @@ Layout
 .. image:: ldo_core_layout.png
    :width: 320
 
-The drawn loop core, 517 x 805 um, from its GDS (``make layout-png``): the
+The drawn loop core, 517 x 942 um, from its GDS (``make layout-png``): the
 limiter at the bottom, the amplifier with its 300 pF compensation capacitor
 above it, the driver at the top left and the pass array at the top right.
 The bias, divider, level shifters, DVDD detector, test mux and controller are
@@ -464,15 +467,22 @@ Pass leakage (PASS_OFF)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 PASS_OFF holds the pass device off, with PG at VIN and the driver gate at
-VSS. The pass current with PASS_OFF asserted and the output at 1.8 V must be
-at most 1 uA (row ``driver_pass_off``, from the driver block bench on the
-schematic). On the tester VOUT is held by a supply that can source and sink.
-At 1.8 V that supply carries the divider current (VOUT over 225 kohm) less
-the pass leakage. With VOUT held at 0 V the divider draws nothing, so the
-reading is the pass leakage alone, with the whole input across the pass. The
-sense table lists that reading from the lsense bench, which holds the pass off
-in the same way. After PASS_OFF is released, start-up blanking runs again and
-the output returns within the row ``pass_off_release``.
+VSS, so the loop cannot turn the pass on at any output level. On the tester
+VOUT is held by a supply that can source and sink. The pass current 20 ms
+into PASS_OFF with no load, the output held at 1.8 V and at 1.5 V, must be at
+most 1 uA at every corner (row ``pass_off_held_output``, read at the pass
+array's own pin on the whole regulator); it is at most 0.0066 uA
+(ff_hot, 1.5 V held) in the CI run of 82f296b, and PG stays within
+0.01 mV of VIN. The driver block bench gives the pass current of the
+driver and pass array alone with the output at 1.8 V (row
+``driver_pass_off``). At 1.8 V the tester's supply carries the divider
+current (VOUT over 225 kohm) less the pass leakage. With VOUT held at 0 V the
+divider draws nothing, so the reading is the pass leakage alone, with the
+whole input across the pass. The sense table lists that reading from the
+lsense bench, which holds the pass off in the same way. After PASS_OFF is
+released, start-up blanking runs again and the output returns within the
+rows ``pass_off_release`` (under a 20 mA sink) and ``pass_off_removed_peak``
+and ``pass_off_removed_settling`` (at no load).
 
 Failing readings
 ~~~~~~~~~~~~~~~~

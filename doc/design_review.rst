@@ -97,11 +97,10 @@ extracted core in the run named under that table.
    * - R2
      - After a momentary short a 20 mA sink holds the rail at 0 V.
      - high
-     - While VOUT stays below V_TN the blanking repeats at about 1 % duty
-       (10 to 58 ms period over corners). The short-circuit selection is
-       switched at the unit drains, so the large bank gate line is never
-       recharged.
-     - ``short_release_recovery``.
+     - While VOUT stays below V_TN the blanking repeats, on the repeat
+       timer from the bias (C8). The short-circuit selection is switched at
+       the unit drains, so the large bank gate line is never recharged.
+     - ``short_release_recovery`` and ``short_release_time``.
    * - R3
      - The release reading of the sense procedure put about 3 V on the 1.8 V
        rail.
@@ -130,8 +129,7 @@ Review of the first whole circuit
 
 Findings C1 to C9 come from a review of the whole circuit on the schematic
 at five corners. Figures in the last column are from the extracted loop
-core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
-(the run named in the README).
+core, in the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +147,7 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
      - Driver 60/1 (was 30/1) and R_ls 1.4 Mohm, so the shift is 0.26 V at
        ss_cold and 0.45 V at ss_hot; the 20 mA margin kept by R_z 1.2 Mohm
        with C_c 300 pF.
-     - ``dropout`` at the new corner ss_hot: 236 mV, met.
+     - ``dropout`` at the new corner ss_hot: 247 mV, met.
        ``core_pass_current`` holds the drawn pass with its metal.
    * - C2
      - The stability bench stopped with "timestep too small" at ff, -40 C,
@@ -157,16 +155,16 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
      - high
      - Power-up transient for the operating point with 5 us steps (was
        20 us); every case runs.
-     - ``phase_margin`` at ff_cold: 55.0 degrees, met, and the least of the
-       five corners 54.2 (ss_hot, no load); ``fb_mode_phase_margin`` 56.4
-       and ``pg_mode_phase_margin`` 55.0 degrees at ff_cold, met (pair
-       60/6, R_z 1.05 Mohm, see the loop stability note).
+     - ``phase_margin`` at ff_cold: 52.2 degrees, the least of the five
+       corners, met; ``fb_mode_phase_margin`` at least 53.5 degrees (ff_hot,
+       3.0 V) and ``pg_mode_phase_margin`` 52.3 degrees (ff_cold, 3.6 V),
+       met (pair 60/6, R_z 1.05 Mohm, see the loop stability note).
    * - C3
      - Short-circuit ratio 0.491 at ff_cold with no mismatch.
      - medium
      - Short-circuit pair of 100 fingers each (200 of 720), so the nominal
        ratio is near 0.4.
-     - ``short_circuit_ratio`` 0.427 at ff_cold, met;
+     - ``short_circuit_ratio`` 0.429 at ff_cold, met;
        ``limiter_unit_ratio`` 0.278 at tt; the limit mismatch record.
    * - C4
      - The limit mismatch record sampled at the corner's own supply, not at
@@ -194,7 +192,7 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
        crossover; estimated wire loads until the core was drawn, now the
        extraction.
      - ``phase_margin`` and ``phase_margin_50`` on the extracted core at
-       all five corners, least 54.2 degrees (ss_hot, no load), met.
+       all five corners, least 52.2 degrees (ff_cold), met.
    * - C7
      - The limiter's reference loop had no row and its block bench an old
        driver.
@@ -218,14 +216,15 @@ core, in the ``signoff run signoff/ldo.toml`` of the commit that drew it
      - low
      - ``startup`` prints the final output; the limit bench forces VOUT
        only from 0.2 ms, after the input is up.
-     - ``startup_level`` 1.797 V at least (ss_hot), met.
+     - ``startup_level`` 1.790 V at least (ss_hot), met.
 
 Review of the drawn core and of the plan for the second release
 ---------------------------------------------------------------
 
 Findings E1, E2 and E4 come from a review of the drawn core, the model and
-the controller on the extracted core at five corners, and P1 to P4 from a
-review of the plan for the second release. E3, the controller's power-on
+the controller on the extracted core at five corners, E5 from a run of
+PASS_OFF with the output held, and P1 to P4 from a review of the plan for
+the second release. E3, the controller's power-on
 clear, is not built yet and stands in the open items. Figures in the last
 column are from the extracted loop core at the five corners, with the sink
 from its schematic, in the CI run named in the README; the mismatch figures
@@ -248,9 +247,10 @@ are from the release mismatch record.
      - Overshoot detector in the driver pulling PG to VIN about 1 % above
        VREF, anti-windup on the amplifier output, and the overshoot sink
        ldo_discharge; all three off in regulation.
-     - ``short_removed_peak`` 1.87 %, ``short_removed_settling`` 1.09 %,
-       ``overload_removed_peak`` 2.50 % (ss_cold),
-       ``overload_removed_settling`` 0.95 %, met at all five corners;
+     - ``short_removed_peak`` 1.87 % (ff_hot), ``short_removed_settling``
+       1.08 % (ff_hot), ``overload_removed_peak`` 2.49 % (ss_cold),
+       ``overload_removed_settling`` 1.39 % (ff_cold), met at all five
+       corners;
        ``sink_off_no_load`` and ``sink_off_1ma`` 0.16 nA at most, met.
        Planted fault ``detector_inputs_swapped`` caught by
        ``short_removed_settling``.
@@ -261,7 +261,7 @@ are from the release mismatch record.
      - I_LIMIT and I_SHORT from the limiter and pass leaf benches (bank and
        pair currents at held DSRC levels, mirror ratios at 1.4 V and 0 V
        out); the region deck gives edges and blanking only.
-     - ``model_agreement`` 3.8 to 5.7 % at the five corners, met against
+     - ``model_agreement`` 4.1 to 6.2 % at the five corners, met against
        10 %; the model fault is still caught by ``model_limit_current``.
        The parameter path is in the model notes.
    * - E4
@@ -273,6 +273,12 @@ are from the release mismatch record.
      - ``phase_margin_50``, ``fb_mode_phase_margin_50`` and
        ``pg_mode_phase_margin_50``: least 52.2 degrees (ff_cold), met at
        all five corners with the detector drawn and the sink in the netlist.
+   * - E5
+     - PASS_OFF left the driver in the loop: with VOUT held at 1.5 V the
+       pass carried 10.6 mA (ss_cold).
+     - high
+     - M41 holds the driver gate at VSS in PASS_OFF.
+     - ``pass_off_held_output`` at most 0.0066 uA, met.
    * - P1
      - At the highest limit the output rises about 54 mV/us, so each
        microsecond before the pass stops costs 3 %.
@@ -281,7 +287,7 @@ are from the release mismatch record.
        about 20 us after; anti-windup holds the amplifier output near the
        limit level.
      - ``short_removed_peak_budget`` and ``overload_removed_peak_budget``
-       (2.5 %): 1.87 % (ff_hot) and 2.496 % (ss_cold), met; at ss_cold the
+       (2.5 %): 1.87 % (ff_hot) and 2.495 % (ss_cold), met; at ss_cold the
        overload sits in the release region and the detector runs without its
        boost. The plan's timings are
        not reached: at ff_hot after an overload the detector pulled PG
@@ -300,19 +306,21 @@ are from the release mismatch record.
      - Holding the pass off winds the amplifier up, so the output overshoots
        when PASS_OFF is released.
      - medium
-     - The anti-windup also acts while PASS_OFF or LSENSE holds the pass
-       off.
-     - ``pass_off_removed_peak`` 0.74 % and ``pass_off_removed_settling``
-       0.69 % (ff_hot), met at all five corners. TSD_TEST is not built.
+     - The anti-windup also acts while LSENSE holds the pass off with DSRC
+       forced; PASS_OFF holds the driver gate at VSS (E5), so the amplifier
+       output rests on R_ls.
+     - ``pass_off_removed_peak`` 0.43 % and ``pass_off_removed_settling``
+       0.42 % (ff_hot), met at all five corners. TSD_TEST is not built.
    * - P4
      - The sink's trip, window and offset had to fit between the no-load
        output (0.37 % high at ff_hot) and the 2 % settling bound.
      - medium
-     - Trip near 1 % (0.93 to 1.05 % over the corners), window under
-       0.003 %, sigma 0.071 % of offset at ff_hot.
+     - Trip near 1 % (0.92 to 1.04 % over the corners), window under
+       0.003 %, sigma 0.071 % of offset at tt.
      - ``sink_trip``, ``sink_window``, ``sink_trip_mismatch``,
        ``sink_current_trip``, ``sink_current_high``, ``sink_current_off``,
        ``sink_supply_current``, met. The release mismatch record (30
-       samples at ff_hot): every sample meets the release rows of the
+       samples at ff_hot, taken on an earlier driver, as that record
+       states): every sample meets the release rows of the
        specification; two exceed the 2.5 % peak budget (2.51 and 2.63 %) and
        four draw 20.33 to 20.80 uA at no load against the 20 uA stretch row.

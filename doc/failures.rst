@@ -123,11 +123,11 @@ was kept in the first release, and the four release rows stood as missed.
 The second release replaces the clamp with three parts that are off in
 regulation: an overshoot detector in the driver that pulls PG to VIN about
 1 % above VREF, anti-windup that holds the amplifier output near the limit
-level while the limit holds and while the pass is held off, and the overshoot
-sink ldo_discharge. On the extracted core at ff_hot the peak after a short
+level while the limit holds and while LSENSE holds the pass off, and the
+overshoot sink ldo_discharge. On the extracted core at ff_hot the peak after a short
 fell from 3.7 % to 1.9 % and the output 0.5 ms later from 3.5 % to 1.1 %
-(``signoff sim`` of overload_release at the five corners). The figures of
-every corner are in the README's table.
+(``signoff sim`` of overload_release at the five corners). The worst
+figures over the five corners are in the datasheet's table.
 
 Detector too slow with the loop railed outside the limit
 -------------------------------------------------------
@@ -189,15 +189,41 @@ again and the row stands missed; the enable and the boost need a check of
 their operating point in the stability bench and of the short release
 before they return.
 
+Pass on in PASS_OFF with the output held below its regulation point
+--------------------------------------------------------------------
+PASS_OFF pulled PG to VIN through M12 (PMOS 4/0.5) alone, and the driver
+stayed in the loop. With VOUT held by the tester's supply below the die's own
+regulation point, FB sat below VREF and the amplifier drove the 60/1 driver
+to the bank current in the limit region, or through the closed release
+switch at 2.3 V input, where nothing caps it. M12 could not hold PG against
+either. The whole-regulator bench ``bench/pass_off_hold.spice`` (no load, the
+output held from power-up by a supply that sources and sinks, PASS_OFF from
+0.5 ms, the pass current read at the pass array's own pin after 20 ms) read
+10.6 mA at ss_cold and 8.5 mA at ss_hot with VOUT held at 1.5 V, 4.18 uA at
+ff_hot with 1.5 V and 1.46 uA with 1.8 V (``signoff sim`` of pass_off_hold
+at three corners on the extracted core, commit 350113e); ff_hot regulates at
+1.807 V at 3.6 V input (the modes bench before entry, CI run of 82f296b), so
+1.8 V is already below its regulation point. The driver's block bench had not shown it: its row
+``driver_pass_off`` holds the amplifier output at 1.5 V through 1 Mohm with
+DSRC on 300 ohm, so the loop is never closed with the output held low.
+
+M41 (NMOS 1/0.5, gate POFF_H) now holds DG at VSS in PASS_OFF as M13 does in
+LSENSE; the two are drawn as one two-finger device. In the CI run of
+82f296b the row ``pass_off_held_output`` reads at most 0.0066 uA
+(ff_hot, 1.5 V held). With DG held, DSRC stays at 0 V in PASS_OFF and the
+anti-windup no longer acts there; the release rows hold in the same run:
+``pass_off_release`` 0.49 % (ff_cold, 3.6 V), ``pass_off_removed_peak``
+0.43 % (ff_hot) and ``pass_off_removed_settling`` 0.42 % (ff_hot).
+
 Supply rejection at 1 kHz below the stretch goal
 ------------------------------------------------
-The stretch row ``psrr_1khz`` (at least 50 dB at 10 mA) reads 41.4 to
-47.0 dB over the five corners on the extracted core. At 1 kHz the rejection
-is set by the loop gain, which is already on its first slope there: the
-model bench measures 71 dB of DC loop gain with the dominant pole at 39 Hz at
-20 mA (tt), which leaves about 43 dB at 1 kHz. Another 7 to 9 dB at 1 kHz
-needs a crossover two to three times higher, near 500 kHz, where the pass
-gate's pole and the margin at ff_cold (46 degrees now) leave no room. No
+The stretch row ``psrr_1khz`` (at least 50 dB at 10 mA) reads 36.6 dB
+(ss_hot) to 46.4 dB over the five corners on the extracted core, in the CI
+run of 82f296b. At 1 kHz the rejection is set by the loop gain, which is
+already on its first slope there: the model bench measures 71 dB of DC loop gain with the dominant pole at 39 Hz at
+20 mA (tt), which leaves about 43 dB at 1 kHz. Another 4 to 13 dB at 1 kHz
+needs a crossover 1.6 to 4.5 times higher, where the pass gate's pole and
+the margin at ff_cold (52 degrees in that run) leave no room. No
 circuit change was tried for it, and the row gates nothing.
 
 Benches that measured the wrong thing

@@ -40,10 +40,12 @@ Cells
      - 240 fingers of 20/0.5 um and the mirror finger in four rows of 61
        slots; the mirror in the middle of row 1 between two dummies
    * - ldo_driver
-     - 221.4 x 105.3
-     - DRIVER_AREA
+     - 222.2 x 105.3
+     - 23,398
      - level-shift source and sink each two bias fingers in series on one
-       diffusion; R_ls in 28 straight segments; C_ls four MIM units; the
+       diffusion; the LSENSE and PASS_OFF pull-downs of the driver gate
+       (M13, M41) one two-finger device; R_ls in 28 straight segments; C_ls
+       four MIM units; the
        anti-windup reference R3 in 22 segments; the overshoot detector's
        pair (25/8 and 20/8) and mirror (10/10) side by side, its devices
        drawn together at the gap between the PMOS and NMOS groups
@@ -60,12 +62,12 @@ Cells
        rows, point-symmetric about MB0, a dummy at each row's outer end; the
        4.8 Mohm reference resistor as 100 strips side by side
    * - ldo_core
-     - 517.2 x 941.5
-     - CORE_AREA
+     - 517.2 x 942.3
+     - 487,350
      - the four leaves, VIN and VOUT buses on metal3 to metal5
 
 Areas are the ``CELL.area_um2`` figures of ``signoff run
-signoff/ldo_core.toml``.
+signoff/ldo_core.toml`` in the CI run named in the README.
 
 Metal drop
 ----------

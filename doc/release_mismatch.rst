@@ -6,8 +6,9 @@ mismatch samples at ff_hot by ``make release-mismatch`` (``signoff sim
 signoff/ldo.toml quiescent overload_release --corner ff_hot --samples 30``),
 on the extracted loop core with the other blocks, the overshoot sink among
 them, from their schematics, on 2026-12-25 from the commit "Anti-windup
-bleed", whose bleed on AWMIR was then taken out again (see the design failure
-notes), so the record differs a little from the circuit as it stands. Each sample is held to every row on these figures at
+bleed", whose bleed on AWMIR was then taken out again, and before PASS_OFF
+held the driver gate at VSS (see the design failure notes), so the record
+differs from the circuit as it stands and has not been renewed since. Each sample is held to every row on these figures at
 ff_hot, and the rows it misses are listed beside it. CI runs these rows
 without mismatch, so this record is renewed by hand after a change to the
 loop core, the divider or the sink.

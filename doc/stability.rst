@@ -83,9 +83,9 @@ The rows ``phase_margin_50``, ``fb_mode_phase_margin_50`` and
      - 53.7
      - 52.3
    * - ff_hot
-     - 54.8
+     - 54.7
      - 53.5
-     - 59.0
+     - 58.9
 
 The least margin before the change was 46.0 degrees at ff_cold, 20 mA,
 10 mOhm, without the wiring estimate, and 44.1 degrees with it. No-load margins were near 59 degrees at

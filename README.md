@@ -2,7 +2,7 @@
 
 A 1.8 V linear regulator for the always-on rail of a power-management chip. It
 runs from 2.3 to 3.6 V on the kit's 5 V devices, is stable with 1 uF off chip
-(10 to 100 mOhm ESR), draws about 14 uA with no load, and protects itself with
+(10 to 100 mOhm ESR), draws about 15 uA with no load, and protects itself with
 a three-region foldback limiter: a short-circuit current below V_TN at the
 output, a constant limit of 30 to 75 mA up to one PMOS threshold below the
 input, and a released pass device near dropout. The limiter draws 0.6 uA.
@@ -37,7 +37,7 @@ sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
 |---|---|---|
 | ldo_bias | xschem/ldo_bias.sch, written by xschem/gen/bias_cell.py | weak-inversion beta multiplier, 0.5 uA a branch at tt, DC start-up |
 | ldo_ota | xschem/ldo_ota.sch | NMOS-input 5T amplifier, 4 uA tail, R_z 1.05 Mohm and C_c 300 pF |
-| ldo_driver | xschem/ldo_driver.sch | PTAT level shift (R_ls 1.4 Mohm, C_ls 4.6 pF) between matched source and sink, NMOS driver 60/1 with R_s 2 kohm, pass-off switches, overshoot detector (FB against VREF, PG to VIN), anti-windup on the amplifier output |
+| ldo_driver | xschem/ldo_driver.sch | PTAT level shift (R_ls 1.4 Mohm, C_ls 4.6 pF) between matched source and sink, NMOS driver 60/1 with R_s 2 kohm, pass-off switches (PG to VIN, driver gate to VSS), overshoot detector (FB against VREF, PG to VIN), anti-windup on the amplifier output |
 | ldo_pass | xschem/ldo_pass.sch | 240 fingers of 20 um at L = 0.5 um, mirror finger (N = 240), dummies |
 | ldo_divider | xschem/ldo_divider.sch | nine 25 kohm res_high_po units, 3 over 6 |
 | ldo_limiter | xschem/ldo_limiter.sch, written by xschem/gen/limiter_cell.py | region sense, six-unit bank switched at the drains (short-circuit pair of 200 of 720 fingers), release switch, flat reference (VREF over 4.8 Mohm), start-up blanking and a repeat timer from the bias |
@@ -74,57 +74,63 @@ The picture is from the layout (build/layout/ldo_core.gds, `make layout-png`).
 ## Results
 
 Figures are from the CI run (`bash .ci/run` on a clean clone, `make test`) of
-commit d5fe8ae "Real-number model with parameters from block simulations,
-test controller ..." on 2026-12-24. Each gives the worst of the five corners:
+commit 82f296b "Driver: PASS_OFF holds the driver gate DG at VSS as LSENSE
+does ..." on 2026-12-25. Each gives the worst of the five corners:
 tt (3.3 V, 27 C),
 ss_cold (2.3 V, -40 C), ss_hot (2.3 V, 105 C), ff_cold (3.6 V, -40 C), with
 resistors and capacitors high, and ff_hot (3.6 V, 105 C, low). Source says
 what was simulated: "extracted core" is the whole regulator with the loop core
-from its extraction and the bias, divider, level shifters, DVDD detector and
-test mux from their schematics; "drawn core" is the extracted loop core alone.
+from its extraction and the bias, divider, level shifters, DVDD detector, test
+mux and overshoot sink from their schematics; "drawn core" is the extracted
+loop core alone.
 
 | Row | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| dropout at 20 mA | at most 300 mV | 236 mV | ss_hot | extracted core | bench/dropout.spice |
-| constant limit current, 1.4 V out, 3.3 V in | 30 to 75 mA | 40.8 to 52.2 mA | ss_hot, ff_hot | extracted core | bench/limit.spice |
-| short-circuit current, 0 V out | at least 8 mA | 15.6 mA | ss_hot | extracted core | bench/limit.spice |
-| short-circuit ratio | at most 0.5 | 0.427 | ff_cold | extracted core | bench/limit.spice |
-| phase margin, 0 to 20 mA, 10 and 100 mOhm | at least 45 deg | 46.0 deg | ff_cold | extracted core | bench/stability.spice |
-| output noise, 10 Hz to 100 kHz, 10 mA | at most 120 uVrms | 30.6 uVrms | ss_hot | extracted core | bench/noise.spice |
-| output error at 1 mA, 3 sigma of 30 samples | within 1.5 % | 0.46 % | ff_cold | extracted core | bench/accuracy.spice |
-| quiescent current, no load | at most 40 uA (tt) | 14.2 uA | tt | extracted core | bench/quiescent.spice |
-| quiescent current at every corner (stretch) | at most 20 uA | 17.5 uA | ff_hot | extracted core | bench/quiescent.spice |
-| PSRR at 1 kHz, 10 mA (stretch) | at least 50 dB | 41.4 dB, missed | ss_hot | extracted core | bench/psrr.spice |
-| regulation at tt | at most 2 % | 0.28 % | tt | extracted core | bench/system.spice |
-| regulation at every corner | at most 3 % | 0.41 % | ss_hot | extracted core | bench/system.spice |
-| start-up, 1 ms ramp, 90 ohm | at most 1000 us | 0 us (output 1.797 V at least) | all | extracted core | bench/startup.spice |
+| dropout at 20 mA | at most 300 mV | 247 mV | ss_hot | extracted core | bench/dropout.spice |
+| constant limit current, 1.4 V out, 3.3 V in | 30 to 75 mA | 39.6 to 51.3 mA | ss_hot, ff_hot | extracted core | bench/limit.spice |
+| short-circuit current, 0 V out | at least 8 mA | 15.2 mA | ss_hot | extracted core | bench/limit.spice |
+| short-circuit ratio | at most 0.5 | 0.429 | ff_cold | extracted core | bench/limit.spice |
+| phase margin, 0 to 20 mA, 10 and 100 mOhm | at least 45 deg | 52.2 deg | ff_cold | extracted core | bench/stability.spice |
+| output noise, 10 Hz to 100 kHz, 10 mA | at most 120 uVrms | 34.1 uVrms | ss_hot | extracted core | bench/noise.spice |
+| output error at 1 mA, 3 sigma of 30 samples | within 1.5 % | -0.90 % | ss_hot | extracted core | bench/accuracy.spice |
+| output error at 1 mA, no mismatch | within 0.3 % | -0.312 %, missed | ss_hot | extracted core | bench/accuracy.spice |
+| quiescent current, no load | at most 40 uA (tt) | 15.5 uA | tt | extracted core | bench/quiescent.spice |
+| quiescent current at every corner (stretch) | at most 20 uA | 19.2 uA | ff_hot | extracted core | bench/quiescent.spice |
+| PSRR at 1 kHz, 10 mA (stretch) | at least 50 dB | 36.6 dB, missed | ss_hot | extracted core | bench/psrr.spice |
+| regulation at tt | at most 2 % | 0.30 % | tt | extracted core | bench/system.spice |
+| regulation at every corner | at most 3 % | 0.57 % | ss_hot | extracted core | bench/system.spice |
+| start-up, 1 ms ramp, 90 ohm | at most 1000 us | 49.5 us (output 1.790 V at least) | ss_cold | extracted core | bench/startup.spice |
 | bias core current after 10 us and 10 ms ramps | at least 0.3 uA | 0.352 uA | ss_cold | extracted core | bench/bias_startup.spice |
 | pass current of the drawn core at the dropout point | at least 20 mA | 27.6 mA | ss_cold | drawn core | bench/blocks/core_pass.spice |
-| phase margin in FB and PG modes | at least 45 deg | 47.5 and 46.0 deg | ff_cold | extracted core | bench/stability.spice |
-| model against transistors, constant limit | at most 10 % | 0.010 % | ss_cold | model | tb/model_bench.py |
+| phase margin in FB and PG modes | at least 45 deg | 53.5 (ff_hot) and 52.3 deg (ff_cold) | ff_hot, ff_cold | extracted core | bench/stability.spice |
+| pass current in PASS_OFF, output held at 1.8 and 1.5 V | at most 1 uA | 0.0066 uA | ff_hot | extracted core | bench/pass_off_hold.spice |
+| model against transistors, constant limit | at most 10 % | 6.2 % | ss_cold | model | tb/model_bench.py |
 | controller bench failures | 0 | 0 | tt | logic | tb/controller_bench.sh |
 | controller outputs unknown after reset | 0 | 0 | tt | logic | tb/controller_reset.sh |
 | controller route violations | 0 | 0 | tt | logic | flow/run.sh |
 | controller setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 14.66 and 0.30 ns | tt | logic | flow/run.sh |
 
 The project's own rows (blocks, review findings, test modes, supply order,
-sense mode, short release, drawn core, the model's own currents and region
-edges, the foldback curve's limit point) are in signoff/ldo.toml and
-signoff/ldo_core.toml. The model's own I_lim is 40.8 to 52.2 mA and its I_sc
-at least 15.6 mA. All are met in that run except the four rows on the
-output after a short or an overload is removed, which stand in the open items
-with their figures. The block benches of the amplifier, driver, pass array
-and limiter simulate the schematics of those leaves; every whole-circuit
-bench simulates the extracted core with the other blocks from their
-schematics. The 30-sample mismatch run of the limit bench is recorded in
-doc/limit_mismatch.rst.
+sense mode, short release, recovery after a short, an overload or PASS_OFF,
+the overshoot sink, drawn core, the model's own currents and region edges,
+the foldback curve's limit point) are in signoff/ldo.toml and
+signoff/ldo_core.toml. The model's own I_lim is 41.7 to 53.4 mA and its I_sc
+at least 15.9 mA. That run misses one binding row, the output error without
+mismatch at ss_hot (-0.312 % against 0.3 %), and the PSRR stretch row, which
+gates nothing; both stand in the open items. doc/datasheet.rst lists every
+row with its worst figure from the same run. The block benches of the
+amplifier, driver, pass array, limiter and sink simulate the schematics of
+those leaves; every whole-circuit bench simulates the extracted core with the
+other blocks from their schematics. The 30-sample mismatch run of the limit
+bench is recorded in doc/limit_mismatch.rst.
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy,
 were all caught in that run: the short-circuit selection enabling three units
 (row short_circuit_ratio), the release switch stuck closed (limit_current, and
-model_limit_current through the model's parameters), the amplifier inputs
-swapped in the core's layout (LVS in signoff/ldo_core.toml), and the unlock
-key compared on the wrong bits (controller_bench).
+model_limit_current through the model's parameters), the overshoot detector's
+inputs swapped (short_removed_settling), the amplifier inputs swapped in the
+core's layout (LVS in signoff/ldo_core.toml), and the unlock key compared on
+the wrong bits (controller_bench).
 
 ## Commands
 
@@ -142,7 +148,7 @@ quiescent and release benches at ff_hot (doc/release_mismatch.rst). `make model-
 model-sweeps` run the records on the model (doc/model.rst). `make
 datasheet-table RUN=NAME` and `make datasheet-figures RUN=NAME` write the
 datasheet's table and curves from the last sign-off run. `bash .ci/run` is what CI runs; it calls `make test`, and
-took 1243 s on 8 cores for the run above. doc/datasheet.rst holds every row
+took 2089 s on 8 cores for the run above. doc/datasheet.rst holds every row
 with its worst figure, corner, source and run, and the main curves.
 
 ## Required tools
@@ -161,11 +167,16 @@ picture a Python with the klayout module ($PYTHON_EXE).
 
 ## Open items
 
-signoff/pending holds the one row not met, the PSRR stretch row, which gates
-nothing, and the parts of the specification not built yet: the thermal
-shutdown leaf with its test mode, the controller's power-on clear, and the
-drawing of the remaining leaves and of ldo_analog. Until then the overshoot
-sink runs from its schematic with estimated wire loads.
+signoff/pending holds the two rows not met: accuracy_mismatch_free, the
+output error at 1 mA without mismatch, missed at -0.312 % at ss_hot against
+0.3 % (the anti-windup pair's leakage at 105 C, see the design failure
+notes), and the PSRR stretch row, missed at 36.6 dB at ss_hot against 50 dB,
+which gates nothing. It also holds the parts of the specification not built
+yet: the thermal shutdown leaf with its test mode, the controller's power-on
+clear, and the drawing of the remaining leaves and of ldo_analog. Until then
+the overshoot sink runs from its schematic with estimated wire loads. The
+release mismatch record was taken on an earlier driver and has not been
+renewed.
 
 ## Documents
 
