@@ -15,7 +15,7 @@ Vdvdd dvdd 0 {dvdd}
 Vhold hold 0 {vhold}
 Rhold hold vout 1
 
-* divider and sink on the held output; the pass array alone on its own pin
+* divider and sink on the held output; the core's VOUT pin (pass array drains, limiter sense gates) on its own
 xdut vin vpass 0 vref dvdd en_fb en_pg en_sense pass_off atest vout vout ldo_analog_core
 Vpass vpass vout 0
 
@@ -31,13 +31,21 @@ Rensense low en_sense 1k
 set num_threads=1
 save v(vout) v(vin) v(xdut.pg) i(Vpass)
 tran 10u 20.5m
+let pass_a = -1e30
+let pass_max_a = -1e30
+let vin_v = -1e30
+let pg_v = -1e30
 meas tran pass_a avg i(Vpass) from=20m to=20.5m
 meas tran pass_max_a max i(Vpass) from=1m to=20.5m
 meas tran vin_v avg v(vin) from=20m to=20.5m
 meas tran pg_v avg v(xdut.pg) from=20m to=20.5m
-let pass_off_held_ua = pass_a*1e6
-let pass_off_held_max_ua = pass_max_a*1e6
-let pass_off_pg_drop_mv = (vin_v - pg_v)*1e3
-print pass_off_held_ua pass_off_held_max_ua pass_off_pg_drop_mv
+if pass_a > -1e29 and pass_max_a > -1e29 and vin_v > -1e29 and pg_v > -1e29
+  let pass_off_held_ua = pass_a*1e6
+  let pass_off_held_max_ua = pass_max_a*1e6
+  let pass_off_pg_drop_mv = (vin_v - pg_v)*1e3
+  print pass_off_held_ua pass_off_held_max_ua pass_off_pg_drop_mv
+else
+  echo "pass_off_hold bench: a measurement failed"
+end
 .endc
 .end

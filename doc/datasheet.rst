@@ -470,8 +470,9 @@ PASS_OFF holds the pass device off, with PG at VIN and the driver gate at
 VSS, so the loop cannot turn the pass on at any output level. On the tester
 VOUT is held by a supply that can source and sink. The pass current 20 ms
 into PASS_OFF with no load, the output held at 1.8 V and at 1.5 V, must be at
-most 1 uA at every corner (row ``pass_off_held_output``, read at the pass
-array's own pin on the whole regulator); it is at most 0.0066 uA
+most 1 uA at every corner (row ``pass_off_held_output``, on the whole
+regulator, read at the loop core's VOUT pin, which carries only the pass
+array and the limiter's sense gates); it is at most 0.0066 uA
 (ff_hot, 1.5 V held) in the CI run of 82f296b, and PG stays within
 0.01 mV of VIN. The driver block bench gives the pass current of the
 driver and pass array alone with the output at 1.8 V (row

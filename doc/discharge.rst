@@ -68,7 +68,8 @@ Results
 The block bench ``bench/blocks/discharge.spice`` (``blk_discharge``) sweeps
 VOUT from 1.782 to 1.845 V in 45 uV steps through a 1 ohm source, with FB
 taken from the divider and VREF through 10 kohm, at the corner's own supply.
-The figures below are on the schematic, without mismatch.
+The figures below are on the schematic, without mismatch, from the CI run of
+82f296b; the sink's schematic has not changed since commit 46e7767.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +155,8 @@ The figures below are on the schematic, without mismatch.
 The reference loop holds REF_TOP within about 5 % of VREF (low at ss_cold,
 high at ff_hot), which accounts for most of the spread of the trip over the
 corners. Its step response was checked outside the bench with a 12 mV step
-on VREF at tt, ss_cold and ff_hot: REF_TOP overshoots by 12 to 36 % and
+on VREF at tt, ss_cold and ff_hot, with a scratch deck on commit 46e7767
+that was not kept: REF_TOP overshoots by 12 to 36 % and
 settles within 100 us without ringing.
 
 The trip is placed a little below 1.1 % so that it lies between 0.85 and
@@ -164,8 +166,9 @@ gate swings from VSS to VIN within about 30 uV of FB.
 Mismatch
 --------
 
-The bench was run with 30 fixed-seed mismatch samples at tt (``signoff sim
-signoff/ldo.toml blk_discharge --corner tt --samples 30``). The trip has a
+The bench was run with 30 fixed-seed mismatch samples at tt (row
+``sink_trip_mismatch`` in the CI run of 82f296b, the same samples as
+``signoff sim signoff/ldo.toml blk_discharge --corner tt --samples 30``). The trip has a
 mean of 0.979 % and a sigma of 0.0705 %, so its 3-sigma offset is 0.21 %
 against 0.25 %. The samples lie between 0.874 and 1.136 %. The input stacks
 contribute most of the spread, followed by the load stacks and the two

@@ -198,7 +198,8 @@ to the bank current in the limit region, or through the closed release
 switch at 2.3 V input, where nothing caps it. M12 could not hold PG against
 either. The whole-regulator bench ``bench/pass_off_hold.spice`` (no load, the
 output held from power-up by a supply that sources and sinks, PASS_OFF from
-0.5 ms, the pass current read at the pass array's own pin after 20 ms) read
+0.5 ms, the pass current read after 20 ms at the loop core's VOUT pin, which
+carries only the pass array and the limiter's sense gates) read
 10.6 mA at ss_cold and 8.5 mA at ss_hot with VOUT held at 1.5 V, 4.18 uA at
 ff_hot with 1.5 V and 1.46 uA with 1.8 V (``signoff sim`` of pass_off_hold
 at three corners on the extracted core, commit 350113e); ff_hot regulates at
