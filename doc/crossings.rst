@@ -5,7 +5,10 @@ CI runs every bench at the five locked corners. The crossings that the
 specification's ranges allow and CI does not run were run once, outside CI,
 on the schematic of commit 1f66e58 (estimated wire loads included), with
 ``signoff sim`` and a scratch configuration that held these seven corners and
-the benches of ``signoff/ldo.toml``.
+the benches of ``signoff/ldo.toml``. That commit is not in the history of
+this repository; it came before the loop core was drawn. The record has not
+been run again on the circuit as it stands (overshoot detector, anti-windup,
+overshoot sink, amplifier pair 60/6, driver gate held at VSS in PASS_OFF).
 
 .. list-table::
    :header-rows: 1
@@ -165,5 +168,6 @@ of ``make extract``. Every case ran.
 The least margin over the locked corners and the crossings was that of
 ff_cold, 46.0 degrees at 20 mA with 10 mOhm, in CI. The crossings have not
 been run again since the pair and R_z were changed (see the loop stability
-note), which raised the least margin at the locked corners to 54.2 degrees.
+note), nor since the detector and the sink were added; the least margin at
+the locked corners is 52.2 degrees (ff_cold) in the CI run of 82f296b.
 

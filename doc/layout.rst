@@ -104,7 +104,8 @@ the dropout bench run in 61 s instead of 9.5 s. ``signoff/ldo.toml`` names
 this file as the extraction of ``ldo_core``; signoff holds it to the
 schematic and to at least half of its own extraction's capacitance.
 
-Largest extracted loads on the loop's nodes: the amplifier output (GATE)
-carries 16 fF to ground and 211 fF across C_ls, which C_ls (4.6 pF) already
-bridges; PG carries 0.40 pF to VIN and 0.25 pF to VOUT from the strap
-crossings, beside the gate capacitance of the array; FB 66 fF.
+Largest extracted loads on the loop's nodes, summed from the extraction of
+the CI run of 82f296b: the amplifier output (GATE) carries 25 fF to ground
+and 225 fF across C_ls, which C_ls (4.6 pF) already bridges; PG carries
+0.41 pF to VIN and 0.25 pF to VOUT from the strap crossings, beside the gate
+capacitance of the array; FB carries 109 fF in all, 31 fF of it to ground.

@@ -94,9 +94,11 @@ limiter bench, so the held bank reads the whole driver copy (756 uA at tt)
 and the model's I_lim reaches 154 to 200 mA at the five corners, which
 ``model_limit_current`` catches.
 
-The figures below are from ``signoff sim signoff/ldo.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, run on 2026-12-24 on commit aaac3e9.
-The model reads 2.2 to 2.3 % above the extracted core at every corner. Note
+The figures below are from the ``model`` bench in the CI run of 82f296b. The
+model reads 4.1 to 6.2 % above the extracted core at every corner; its own
+currents are those of commit aaac3e9, where it read 2.2 to 2.3 % above the
+extracted core of that commit; the transistors' limit has fallen since, from
+46.77 to 45.57 mA at tt. Note
 that the leaf benches simulate the schematics of the limiter and the pass
 array around a copy of the driver with its gate at VIN, while the limit test
 simulates the extracted core with the amplifier driving the gate.
@@ -120,50 +122,50 @@ simulates the extracted core with the amplifier driving the gate.
      - 263.7
      - 373.5
      - 47.81
-     - 46.77
-     - 2.23
+     - 45.57
+     - 4.93
      - 18.87
-     - 18.51
+     - 18.10
    * - ss_cold
      - 169.1
      - 47.13
      - 257.9
      - 363.0
      - 43.60
-     - 42.68
-     - 2.17
+     - 41.05
+     - 6.21
      - 17.11
-     - 16.78
+     - 16.25
    * - ss_hot
      - 157.5
      - 43.89
      - 264.8
      - 362.1
      - 41.70
-     - 40.80
-     - 2.23
+     - 39.56
+     - 5.43
      - 15.89
-     - 15.57
+     - 15.17
    * - ff_cold
      - 158.6
      - 44.18
      - 268.7
      - 410.5
      - 42.60
-     - 41.67
-     - 2.24
+     - 40.85
+     - 4.27
      - 18.14
-     - 17.81
+     - 17.51
    * - ff_hot
      - 196.8
      - 54.85
      - 271.4
      - 389.7
      - 53.41
-     - 52.20
-     - 2.30
+     - 51.29
+     - 4.13
      - 21.38
-     - 20.95
+     - 20.64
 
 Records
 -------
@@ -171,7 +173,8 @@ Records
 Records too long for CI run on the model with its tt parameters, from
 ``make model-foldback``, ``make model-hiccup`` and ``make model-sweeps``
 (results in ``build/model/``), run on 2026-12-24 on commit aaac3e9, whose tt
-limit currents come from the leaf benches:
+limit currents come from the leaf benches. The model and its record benches
+have not changed since:
 
 .. list-table::
    :header-rows: 1
@@ -199,4 +202,5 @@ The repeat period and width and the sense readings use tt figures at every
 corner. The model's start-up at no load after a 100 us ramp overshoots to
 1.850 V, so the sweeps wait 10 ms before they read. After a 20 mA release it
 shows the 3.5 % overshoot and the slow recovery through the divider that the
-transistors show (see the design failure notes).
+transistors showed before the overshoot detector, anti-windup and sink were
+added (see the design failure notes); the model has none of the three.

@@ -7,14 +7,18 @@ units) to VSS sets a zero near 500 Hz. Above the zero the amplifier is a
 transconductance into R_z, about 30 dB of gain, and the 1 uF output
 capacitor sets the slope through the crossover. At no load the crossover sits
 at 0.4 to 0.7 kHz, just above the zero, and the margin follows from how far
-above it lies. At 20 mA the crossover is 130 to 185 kHz, and the margin is
-set by the phase lost above it.
+above it lies. At 20 mA the crossover is 114 to 177 kHz, and the margin is
+set by the phase lost above it (crossovers of the stability bench over the
+five corners, CI run of 82f296b).
 
 Phase lost at 20 mA
 -------------------
 
-At ff_cold, 20 mA and 10 mOhm the loop gain was taken apart node by node on
-the extracted core with the wiring estimate. Before this change, 35 degrees
+This section and the cost table below record the change of the pair and
+R_z (commit d3394df), made with the wiring estimate and before the detector
+and the sink were in the netlist; their figures are from runs of that time
+and have not been run again. At ff_cold, 20 mA and 10 mOhm the loop gain was
+taken apart node by node on the extracted core with the wiring estimate. Before this change, 35 degrees
 were lost in the amplifier at the 190 kHz crossover and 12 degrees on FB,
 and almost nothing in the level shift, the driver or the pass gate. Three
 causes share it:
