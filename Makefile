@@ -9,11 +9,10 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CELLS := ldo_bias ldo_ota ldo_driver ldo_pass ldo_divider ldo_limiter ldo_levelshift ldo_dvdd_detect ldo_testmux ldo_discharge
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS)) build/netlist/ldo_core.spice
 CORE := ldo_ota ldo_driver ldo_pass ldo_limiter
-GENERATED := ldo_bias ldo_limiter ldo_discharge
 
 LAYOUTS := ldo_pass ldo_driver ldo_ota ldo_limiter ldo_core
 
-.PHONY: all netlist layout extract layout-png test unit schematics-check signoff system limit-mismatch release-mismatch flow plots datasheet-figures datasheet-table clean \
+.PHONY: all netlist layout extract layout-png test unit signoff system limit-mismatch release-mismatch flow plots datasheet-figures datasheet-table clean \
 	model-foldback model-hiccup model-sweeps
 
 all: netlist layout extract
@@ -50,19 +49,6 @@ build/layout/ldo_core.gds: $(patsubst %,build/layout/%.gds,$(CORE))
 build/netlist/ldo_core.spice: spice/ldo_core.spice $(patsubst %,build/netlist/%.spice,$(CORE))
 	cat $^ > $@
 
-# the scripted schematics must equal what their scripts write now
-schematics-check:
-	@rm -rf build/gen && mkdir -p build/gen
-	python3 xschem/gen/bias_cell.py 1390 build/gen
-	python3 xschem/gen/limiter_cell.py out=build/gen
-	python3 xschem/gen/discharge_cell.py out=build/gen
-	@for cell in $(GENERATED); do \
-	  for view in sch sym; do \
-	    cmp -s build/gen/$$cell.$$view xschem/$$cell.$$view || { echo "xschem/$$cell.$$view differs from its script's output"; exit 1; }; \
-	  done; \
-	done
-	@echo "scripted schematics match their scripts"
-
 unit:
 	PYTHONDONTWRITEBYTECODE=1 python3 -m unittest discover -s tests -p 'test_*.py'
 
@@ -70,9 +56,9 @@ signoff: netlist layout extract
 	signoff run signoff/ldo_core.toml
 	signoff run signoff/ldo.toml
 
-# the whole test: unit tests, scripted schematics, then sign-off of the drawn core and of the regulator;
+# the whole test: unit tests, then sign-off of the drawn core and of the regulator;
 # the open items are printed either way
-test: netlist layout extract unit schematics-check
+test: netlist layout extract unit
 	@status=0; signoff run signoff/ldo_core.toml || status=$$?; \
 	signoff run signoff/ldo.toml || status=$$?; \
 	echo; echo "open items (signoff/pending):"; grep -v '^#' signoff/pending; \

@@ -124,8 +124,9 @@ region.
 Three parts bring the output back after a limit or after the pass has been
 held off, and all three are off in regulation. An overshoot detector in the
 driver compares FB with VREF and pulls PG to VIN once FB is about 1 % above
-VREF (0.7 % at -40 C to 1.1 % at 105 C by design; no bench measures the trip), so the pass stops conducting before
-the constant limit has charged the output capacitor far. Its comparator runs
+VREF (0.7 % at -40 C to 1.1 % at 105 C by design; no bench measures the
+trip), so the pass stops conducting before the constant limit has charged
+the output capacitor far. Its comparator runs
 on a small tail current and gets 2 uA more while the limit holds and for
 about 20 us after. Anti-windup in the driver holds the amplifier output, and
 with it C_c, near the level of the limit while the limiter takes the driver

@@ -5,8 +5,7 @@ Overshoot sink
 above VREF, so that the output returns from an overshoot in well under a
 millisecond instead of discharging through the divider alone. It runs from
 VIN and draws under 0.3 uA at every corner. In regulation it is off. Its
-schematic ``xschem/ldo_discharge.sch`` is written by
-``xschem/gen/discharge_cell.py``.
+schematic is ``xschem/ldo_discharge.sch``.
 
 Design
 ------

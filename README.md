@@ -35,13 +35,13 @@ sky130hd. doc/datasheet.rst is the datasheet, with the tester procedure.
 
 | Cell | Source | Content |
 |---|---|---|
-| ldo_bias | xschem/ldo_bias.sch, written by xschem/gen/bias_cell.py | weak-inversion beta multiplier, 0.5 uA a branch at tt, DC start-up |
+| ldo_bias | xschem/ldo_bias.sch | weak-inversion beta multiplier, 0.5 uA a branch at tt, DC start-up |
 | ldo_ota | xschem/ldo_ota.sch | NMOS-input 5T amplifier, 4 uA tail, R_z 1.05 Mohm and C_c 300 pF |
 | ldo_driver | xschem/ldo_driver.sch | PTAT level shift (R_ls 1.4 Mohm, C_ls 4.6 pF) between matched source and sink, NMOS driver 60/1 with R_s 2 kohm, pass-off switches (PG to VIN, driver gate to VSS), overshoot detector (FB against VREF, PG to VIN), anti-windup on the amplifier output |
 | ldo_pass | xschem/ldo_pass.sch | 240 fingers of 20 um at L = 0.5 um, mirror finger (N = 240), dummies |
 | ldo_divider | xschem/ldo_divider.sch | nine 25 kohm res_high_po units, 3 over 6 |
-| ldo_limiter | xschem/ldo_limiter.sch, written by xschem/gen/limiter_cell.py | region sense, six-unit bank switched at the drains (short-circuit pair of 200 of 720 fingers), release switch, flat reference (VREF over 4.8 Mohm), start-up blanking and a repeat timer from the bias |
-| ldo_discharge | xschem/ldo_discharge.sch, written by xschem/gen/discharge_cell.py | overshoot sink: comparator of FB against VREF with a resistor-ratio trip about 1 % above VREF, 0.5 to 2.8 mA from VOUT above it, OFF_H to hold it off, under 0.3 uA from VIN (doc/discharge.rst) |
+| ldo_limiter | xschem/ldo_limiter.sch | region sense, six-unit bank switched at the drains (short-circuit pair of 200 of 720 fingers), release switch, flat reference (VREF over 4.8 Mohm), start-up blanking and a repeat timer from the bias |
+| ldo_discharge | xschem/ldo_discharge.sch | overshoot sink: comparator of FB against VREF with a resistor-ratio trip about 1 % above VREF, 0.5 to 2.8 mA from VOUT above it, OFF_H to hold it off, under 0.3 uA from VIN (doc/discharge.rst) |
 | ldo_levelshift | xschem/ldo_levelshift.sch | DVDD to VIN latch shifter with clear |
 | ldo_dvdd_detect | xschem/ldo_dvdd_detect.sch | clears the shifters while DVDD is absent |
 | ldo_testmux | xschem/ldo_testmux.sch | three 5 V transmission gates to ATEST, 1 Mohm in the FB and PG channels |
@@ -138,7 +138,7 @@ the wrong bits (controller_bench).
 make system     # the whole regulator at tt: start-up, load steps 0 to 20 mA, input steps; prints its figures
 make flow       # the controller through the OpenROAD flow, slow and fast corners, in build/flow
 make plots      # datasheet curves from the last sign-off run, in build/plots
-make test       # netlists, layouts and extraction, unit tests, scripted-schematic check,
+make test       # netlists, layouts and extraction, unit tests,
                 # then signoff run signoff/ldo_core.toml and signoff/ldo.toml, and the open items
 ```
 
@@ -176,7 +176,10 @@ yet: the thermal shutdown leaf with its test mode, the controller's power-on
 clear, and the drawing of the remaining leaves and of ldo_analog. Until then
 the overshoot sink runs from its schematic with estimated wire loads. The
 release mismatch record was taken on an earlier driver and has not been
-renewed.
+renewed. Every leaf schematic is kept by hand in xschem; in ldo_bias,
+ldo_limiter and ldo_discharge, first drawn by scripts, the repeated units
+(bank and string devices) still stand as single instances, not yet as vector
+instances.
 
 ## Documents
 
