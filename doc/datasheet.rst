@@ -477,8 +477,11 @@ array and the limiter's sense gates); it is at most 0.0066 uA
 (ff_hot, 1.5 V held) in the CI run of 82f296b, and PG stays within
 0.01 mV of VIN. The driver block bench gives the pass current of the
 driver and pass array alone with the output at 1.8 V (row
-``driver_pass_off``). At 1.8 V the tester's supply carries the divider
-current (VOUT over 225 kohm) less the pass leakage. With VOUT held at 0 V the
+``driver_pass_off``). PASS_OFF does not hold the overshoot sink off, so
+VOUT must not be held above its trip, about 1 % over 1.8 V (row
+``sink_trip``), where the sink draws hundreds of microamperes to
+milliamperes. At 1.8 V the tester's supply carries the divider current
+(VOUT over 225 kohm) less the pass leakage. With VOUT held at 0 V the
 divider draws nothing, so the reading is the pass leakage alone, with the
 whole input across the pass. The sense table lists that reading from the
 lsense bench, which holds the pass off in the same way. After PASS_OFF is

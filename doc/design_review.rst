@@ -35,7 +35,10 @@ extracted core in the run named under that table.
      - high
      - Source and sink of R_ls are two bias units in series each, built
        alike, so the amplifier supplies no DC current.
-     - ``accuracy_mismatch_free`` (within 0.3 %), met at all corners.
+     - ``accuracy_mismatch_free`` (within 0.3 %), met at the three corners
+       when fixed; now missed at ss_hot on the extracted core (-0.312 %, CI
+       run named in the README) from the anti-windup's leakage, in the open
+       items.
    * - DR3
      - The tail sink left saturation at ss_cold, where the pair's body effect
        leaves 0.17 to 0.22 V on it.

@@ -29,6 +29,8 @@ MSINK (10/1 um), which gives 0.5 to 2.8 mA with FB 1.5 % above VREF.
 OFF_H (VIN level) turns on MOFF, which holds the sink gate at VSS. It must
 be asserted in every mode in which VOUT is forced from outside (LSENSE),
 because the sink would otherwise load the tester's supply by milliamperes.
+PASS_OFF does not assert it: there the tester holds VOUT at or below 1.8 V,
+under the trip.
 
 Ports
 -----

@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Failures met while the first circuit was built, each with its cause and fix.
-Figures are from ``signoff sim`` runs of the named bench on the schematic.
+Failures met while the circuit was built, each with its cause and fix.
+Figures are from ``signoff sim`` runs of the named bench, on the schematic
+unless a note says the extracted core, and describe the circuit as it was
+when the failure was met and fixed; later changes are not carried back into
+them. The present figures of every row are in the datasheet's table.
 
 Output pulled down by the level shift
 -------------------------------------

@@ -51,7 +51,7 @@ estimate is gone: the detector (an nfet 20/8 um on FB, one of 25/8 um on
 VREF) is part of the drawn driver and comes with the extraction, and the sink
 is a schematic whose input stacks put about 0.4 pF on each of FB and VREF,
 20 fF of estimated wiring included. The least margin fell from 55.0 to 52.2
-degrees at ff_cold, 20 mA, 10 mOhm.
+degrees at ff_cold, 20 mA, 10 mOhm (52.2 degrees in the CI run of 82f296b).
 
 Margins on the extracted core
 -----------------------------
